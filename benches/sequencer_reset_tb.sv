@@ -1,0 +1,43 @@
+// Phase sequencer reset test: en low with no phase edges
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+  localparam int Outputs = 5;
+
+  logic pc = 0, pcl = 0, pt = 0;
+  logic en = 1'bx, test = 1'bx;
+  wire chg, late, up, inv, hold;
+
+  // stays at the full count unless the outputs are sampled
+  int unknown_outputs = Outputs;
+
+  phase_sequencer dut (
+      .pc  (pc),
+      .pcl (pcl),
+      .pt  (pt),
+      .en  (en),
+      .test(test),
+      .chg (chg),
+      .late(late),
+      .up  (up),
+      .inv (inv),
+      .hold(hold)
+  );
+
+  function automatic int unknown(input logic value);
+    return $isunknown(value) ? 1 : 0;
+  endfunction
+
+  initial begin
+    // power-up leaves en and test undriven for a moment
+    #(5.0) en = 0;
+    #(500.0);
+
+    unknown_outputs = unknown(chg) + unknown(late) + unknown(up) + unknown(inv) + unknown(hold);
+    $display("chg=%b late=%b up=%b inv=%b hold=%b", chg, late, up, inv, hold);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,101 @@
+Hamcap phase generator and phase sequencer testbench
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/phase_gen.sp
+.include ../build/cells/phase_sequencer.sp
+
+.param vdd_logic=1.2
+.temp 27
+.option method=gear reltol=1e-4
+.nodeset v(pc)=0 v(pt)='vdd_logic'
+
+* supplies
+VVDD vdd 0 'vdd_logic'
+VVSS vss 0 0
+
+* 10 MHz clock through a 50 ohm source
+VCLK clk_source vss PULSE(0 'vdd_logic' 10n 1n 1n 49n 100n)
+RCLK clk_source clk 50
+
+* enable steps high at 300 ns, test held low
+VEN en_source vss PULSE(0 'vdd_logic' 300n 1n 1n 10u 20u)
+REN en_source en 1k
+VTEST test_source vss 0
+RTEST test_source test 1k
+
+XPHASE clk pc pcl pt vdd vss phase_gen
+XSEQUENCER pc pcl pt en test chg late up inv hold vdd vss phase_sequencer
+
+* estimated routing between the two blocks
+CWPC pc vss 20f
+CWPCL pcl vss 20f
+CWPT pt vss 20f
+
+* estimated level-shifter gates plus wire
+CLCHG chg vss 100f
+CLLATE late vss 100f
+CLUP up vss 100f
+CLINV inv vss 100f
+CLHOLD hold vss 100f
+
+.control
+set num_threads=1
+tran 100p 1550n
+rusage time
+
+let half = mean(v(vdd)) / 2
+
+* pulse counts
+foreach node chg late up inv
+  let count = 0
+  let pulse = 1
+  while pulse <= 20
+    let edge = -1
+    meas tran edge when v($node)=$&half rise=$&pulse
+    if edge > 0
+      let count = count + 1
+    end
+    let pulse = pulse + 1
+  end
+  echo {$node}_pulses = $&count
+end
+
+meas tran hold_fall when v(hold)=$&half fall=1
+meas tran first_chg when v(chg)=$&half rise=1
+meas tran first_late when v(late)=$&half rise=1
+meas tran first_up when v(up)=$&half rise=1
+meas tran first_inv when v(inv)=$&half rise=1
+meas tran first_up_end when v(up)=$&half fall=1
+
+* alternation, step-up first
+let errors = 0
+let pulse = 1
+while pulse <= 5
+  meas tran up_start when v(up)=$&half rise=$&pulse
+  meas tran inv_start when v(inv)=$&half rise=$&pulse
+  if inv_start - up_start < 90n
+    let errors = errors + 1
+  end
+  if inv_start - up_start > 110n
+    let errors = errors + 1
+  end
+  let pulse = pulse + 1
+end
+
+let hold_fall_ns = hold_fall * 1e9
+let first_chg_ns = first_chg * 1e9
+let late_delay_ns = (first_late - first_chg) * 1e9
+let first_up_ns = first_up * 1e9
+let up_width_ns = (first_up_end - first_up) * 1e9
+let first_inv_ns = first_inv * 1e9
+echo "hold_fall_ns = $&hold_fall_ns"
+echo "first_chg_ns = $&first_chg_ns"
+echo "late_delay_ns = $&late_delay_ns"
+echo "first_up_ns = $&first_up_ns"
+echo "up_width_ns = $&up_width_ns"
+echo "first_inv_ns = $&first_inv_ns"
+echo "alternation_errors = $&errors"
+.endc
+
+.end

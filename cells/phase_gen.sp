@@ -1,0 +1,91 @@
+* Hamcap phase generator, charge phase while CLK is high
+
+* One slow delay stage. Long channels set the delay (about 0.5 ns at every
+* corner) because long-channel current barely moves with process and
+* temperature, so the non-overlap gap holds its value across corners.
+.subckt phase_gen_delay IN OUT VDD VSS
+XN OUT IN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XP OUT IN VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1
+.ends phase_gen_delay
+
+.subckt phase_gen CLK PC PCL PT VDD VSS
+
+* clock receiver
+* small first stage to keep the load on the 50 ohm clock line near 2 fF
+XRX1N clk_n CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRX1P clk_n CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRX2N clk_p clk_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XRX2P clk_p clk_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* charge side NOR, high only while CLK is high and PT is low
+* series pmos twice as wide to match the single nmos pull-down
+XCNA charge_0 clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCNB charge_0 PT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XCPA charge_s clk_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XCPB charge_0 PT charge_s VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* transfer side NOR, high only while CLK is low and PC is low
+XTNA transfer_0 clk_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTNB transfer_0 PC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTPA transfer_s clk_p VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XTPB transfer_0 PC transfer_s VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* charge delay chain, six stages
+XCD1 charge_0 charge_1 VDD VSS phase_gen_delay
+XCD2 charge_1 charge_2 VDD VSS phase_gen_delay
+XCD3 charge_2 charge_3 VDD VSS phase_gen_delay
+XCD4 charge_3 charge_4 VDD VSS phase_gen_delay
+XCD5 charge_4 charge_5 VDD VSS phase_gen_delay
+XCD6 charge_5 charge_6 VDD VSS phase_gen_delay
+
+* transfer delay chain, six stages
+XTD1 transfer_0 transfer_1 VDD VSS phase_gen_delay
+XTD2 transfer_1 transfer_2 VDD VSS phase_gen_delay
+XTD3 transfer_2 transfer_3 VDD VSS phase_gen_delay
+XTD4 transfer_3 transfer_4 VDD VSS phase_gen_delay
+XTD5 transfer_4 transfer_5 VDD VSS phase_gen_delay
+XTD6 transfer_5 transfer_6 VDD VSS phase_gen_delay
+
+* PC buffer
+* fanout of about four per stage into 50 fF, edges near 0.1 ns
+XPC1N pc_n charge_6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XPC1P pc_n charge_6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPC2N PC pc_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XPC2P PC pc_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* PT buffer
+XPT1N pt_n transfer_6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XPT1P pt_n transfer_6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPT2N PT pt_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XPT2P PT pt_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* late charge chain, six stages from the fourth charge tap
+XLD1 charge_4 late_1 VDD VSS phase_gen_delay
+XLD2 late_1 late_2 VDD VSS phase_gen_delay
+XLD3 late_2 late_3 VDD VSS phase_gen_delay
+XLD4 late_3 late_4 VDD VSS phase_gen_delay
+XLD5 late_4 late_5 VDD VSS phase_gen_delay
+XLD6 late_5 late_6 VDD VSS phase_gen_delay
+
+* PCL gate and buffer
+* The gate takes charge_4, two stages ahead of PC, so PCL always falls
+* before PC does.
+XLNA pcl_n charge_4 pcl_s VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLNB pcl_s late_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLPA pcl_n charge_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XLPB pcl_n late_6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPCLN PCL pcl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XPCLP PCL pcl_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* dummy load on transfer_4
+* Mirrors the late chain and PCL gate hung on charge_4, so both gaps match.
+XTDL transfer_4 transfer_dummy VDD VSS phase_gen_delay
+XTLN VSS transfer_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XTLP VDD transfer_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* estimated wire from each driver to its pin, not a device
+CWPC PC VSS 5f
+CWPT PT VSS 5f
+CWPCL PCL VSS 5f
+
+.ends phase_gen

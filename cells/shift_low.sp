@@ -1,0 +1,34 @@
+* Hamcap level shifter, VDD logic into the VSS to VNEG domain
+
+* OUT follows IN and OUTB is its inverse, both swinging VNEG to VSS. The
+* latch runs from VDD down to VNEG, 3.2 V at tt, with pmos pull-ups and
+* cross-coupled nmos in an isolated p-well on VNEG. The output buffers run
+* from VSS to VNEG.
+.subckt shift_low IN OUT OUTB VDD VNEG VSS NW
+
+* input inverter
+XIN in_b IN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XIP in_b IN VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* pull-ups, 10 um against 2 um long latch devices: the latch sees 3.2 V of
+* gate drive and the pull-ups only VDD
+XP1 node_1 in_b VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
+XP2 node_2 IN VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
+
+* latch, isolated nmos
+XN1 node_1 node_2 VNEG VNEG sg13_hv_nmos w=0.5u l=2u
+XN2 node_2 node_1 VNEG VNEG sg13_hv_nmos w=0.5u l=2u
+
+* output buffers between VSS and VNEG
+XB1P out_1 node_1 VSS VSS sg13_hv_pmos w=4u l=0.5u
+XB1N out_1 node_1 VNEG VNEG sg13_hv_nmos w=2u l=0.6u
+XB2P OUT out_1 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
+XB2N OUT out_1 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
+XB3P outb_1 node_2 VSS VSS sg13_hv_pmos w=4u l=0.5u
+XB3N outb_1 node_2 VNEG VNEG sg13_hv_nmos w=2u l=0.6u
+XB4P OUTB outb_1 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
+XB4N OUTB outb_1 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
+
+* isolated p-well of the nmos above
+XISO VNEG NW VSS isolbox w=30u l=20u
+.ends shift_low

@@ -1,0 +1,4 @@
+.PHONY: sizing
+
+sizing:
+	python3 hamcap/sizing.py
