@@ -7,7 +7,7 @@
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
-.option method=gear reltol=1e-4
+.option method=gear trtol=20
 
 * supplies ramp up in 50 ns, each through its source resistance
 Vvin vin_source 0 pwl(0 0 50n {vdd})
@@ -32,7 +32,7 @@ Vsense_gl vgl_load vgl 0
 Bload_gl 0 vgl_load I = {100u*load} * min(1, max(0, -v(vgl_load))/0.3)
 
 .save v(vgh) v(vgl) v(en) v(vin) v(vdd) i(Vvin) i(Vvdd) i(Vsense_gh) i(Vsense_gl)
-.save v(x1.a1) v(x1.b1) v(x1.a2) v(x1.b2) v(x1.vbst) v(x1.vpos) v(x1.vneg)
+.save v(x1.a1) v(x1.b1) v(x1.a2) v(x1.b2) v(x1.vbst) v(x1.vneg)
 .save v(x1.xcore.gate_1) v(x1.xcore.gate_2) v(x1.xcore.gate_3) v(x1.xcore.gate_4)
 .save v(x1.xcore.gate_5) v(x1.xcore.gate_6) v(x1.xcore.gate_7) v(x1.xcore.gate_8) v(x1.xcore.gate_9)
 .save v(x1.xcore.well_2) v(x1.xcore.well_3) v(x1.xcore.well_4) v(x1.xcore.well_5)
@@ -41,15 +41,19 @@ Bload_gl 0 vgl_load I = {100u*load} * min(1, max(0, -v(vgl_load))/0.3)
 
 .control
 set num_threads=1
-tran 0.1n 5u uic
+tran 0.1n 4u uic
 
 * table for hamcap/measure.py
 let i_vin = -i(Vvin)
 let i_vdd = -i(Vvdd)
 let i_gh = i(Vsense_gh)
 let i_gl = i(Vsense_gl)
-let i_core_gh = @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] - i_gh
-let i_core_gl = -@n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids] - i_gl
+* PSP reports the channel current of S7 and S9 as a magnitude, and a
+* channel carries current from its higher terminal to its lower one
+let i_s7 = @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] * sgn(v(x1.a1) - v(vgh))
+let i_s9 = @n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids] * sgn(v(vgl) - v(x1.b2))
+let i_core_gh = i_s7 - i_gh
+let i_core_gl = i_s9 - i_gl
 let zero = 0*time
 let s1_d = v(x1.a1)
 let s1_g = v(x1.xcore.gate_1)

@@ -37,6 +37,7 @@ module sequencer_reset_tb;
     unknown_outputs = unknown(chg) + unknown(late) + unknown(up) + unknown(inv) + unknown(hold);
     $display("chg=%b late=%b up=%b inv=%b hold=%b", chg, late, up, inv, hold);
     $display("unknown_outputs = %0d", unknown_outputs);
+    if (unknown_outputs != 0 && $test$plusargs("strict")) $fatal(1, "outputs unknown after reset");
     $finish;
   end
 

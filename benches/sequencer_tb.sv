@@ -178,6 +178,7 @@ module sequencer_tb;
     check(held_transfers >= 10, $sformatf("only %0d held transfers seen", held_transfers));
     $display("transfers = %0d", transfers);
     $display("failures = %0d", failures);
+    if (failures != 0 && $test$plusargs("strict")) $fatal(1, "sequencer bench failed");
     $finish;
   end
 

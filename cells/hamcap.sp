@@ -4,8 +4,7 @@
 
 XPHASE CLK pc pcl pt VDD VSS phase_gen
 XSEQ pc pcl pt EN TEST chg late up inv hold VDD VSS phase_sequencer
-XCORE chg late up inv pc pt VGH VGL vpos a1 b1 a2 b2 vbst vneg VIN VDD VSS core
-XVPOS VGH vbst vpos VSS supply_select
+XCORE chg late up inv pc pt VGH VGL a1 b1 a2 b2 vbst vneg VIN VDD VSS core
 
 * flying and output capacitors, bottom plates on b1, b2 and ground
 XC1 a1 b1 VSS cap_array bottom_load=1.2p

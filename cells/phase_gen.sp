@@ -59,21 +59,28 @@ XPT1P pt_n transfer_6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XPT2N PT pt_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XPT2P PT pt_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* late charge chain, six stages from the fourth charge tap
+* late charge chain, ten stages from the fourth charge tap
+* S1 and S4 pull a1 and b2 down within about 2.5 ns of PC, and S2 and S3
+* must not be kicked before b1 and a2 have arrived, so PCL trails PC by
+* about 4 ns at tt
 XLD1 charge_4 late_1 VDD VSS phase_gen_delay
 XLD2 late_1 late_2 VDD VSS phase_gen_delay
 XLD3 late_2 late_3 VDD VSS phase_gen_delay
 XLD4 late_3 late_4 VDD VSS phase_gen_delay
 XLD5 late_4 late_5 VDD VSS phase_gen_delay
 XLD6 late_5 late_6 VDD VSS phase_gen_delay
+XLD7 late_6 late_7 VDD VSS phase_gen_delay
+XLD8 late_7 late_8 VDD VSS phase_gen_delay
+XLD9 late_8 late_9 VDD VSS phase_gen_delay
+XLD10 late_9 late_10 VDD VSS phase_gen_delay
 
 * PCL gate and buffer
 * The gate takes charge_4, two stages ahead of PC, so PCL always falls
 * before PC does.
 XLNA pcl_n charge_4 pcl_s VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XLNB pcl_s late_6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XLNB pcl_s late_10 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XLPA pcl_n charge_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XLPB pcl_n late_6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XLPB pcl_n late_10 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPCLN PCL pcl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XPCLP PCL pcl_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
@@ -83,9 +90,9 @@ XTDL transfer_4 transfer_dummy VDD VSS phase_gen_delay
 XTLN VSS transfer_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XTLP VDD transfer_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* estimated wire from each driver to its pin, not a device
-CWPC PC VSS 5f
-CWPT PT VSS 5f
-CWPCL PCL VSS 5f
+* estimated wire loads
+XWPC PC VSS cparasitic c=5f
+XWPT PT VSS cparasitic c=5f
+XWPCL PCL VSS cparasitic c=5f
 
 .ends phase_gen

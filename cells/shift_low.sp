@@ -10,14 +10,14 @@
 XIN in_b IN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XIP in_b IN VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* pull-ups, 10 um against 2 um long latch devices: the latch sees 3.2 V of
-* gate drive and the pull-ups only VDD
-XP1 node_1 in_b VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
-XP2 node_2 IN VDD VDD sg13_hv_pmos w=10u l=0.45u ng=2
+* pull-ups, 30 um against 3 um long latch devices: the latch sees 3.2 V of gate
+* drive and the pull-ups only VDD
+XP1 node_1 in_b VDD VDD sg13_hv_pmos w=30u l=0.45u ng=6
+XP2 node_2 IN VDD VDD sg13_hv_pmos w=30u l=0.45u ng=6
 
 * latch, isolated nmos
-XN1 node_1 node_2 VNEG VNEG sg13_hv_nmos w=0.5u l=2u
-XN2 node_2 node_1 VNEG VNEG sg13_hv_nmos w=0.5u l=2u
+XN1 node_1 node_2 VNEG VNEG sg13_hv_nmos w=0.4u l=3u
+XN2 node_2 node_1 VNEG VNEG sg13_hv_nmos w=0.4u l=3u
 
 * output buffers between VSS and VNEG
 XB1P out_1 node_1 VSS VSS sg13_hv_pmos w=4u l=0.5u

@@ -11,15 +11,18 @@
 * kick drivers, VBST domain
 XKNP kick CLOSE VBST VBST sg13_hv_pmos w=40u l=0.45u ng=8
 XKNN kick CLOSE VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4
-XKPP kick_b CLOSEB VBST VBST sg13_hv_pmos w=4u l=0.45u
-XKPN kick_b CLOSEB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XKPP kick_b CLOSEB VBST VBST sg13_hv_pmos w=16u l=0.45u ng=4
+XKPN kick_b CLOSEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
 * kick capacitors
 XCK GATE kick cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
-XCKB keep_b kick_b cap_cmim w=8u l=8u
+XCKB keep_b kick_b cap_cmim w=14u l=14u
 
 * keepers
-XPK1 GATE keep_b W W sg13_hv_pmos w=4u l=0.5u
+* keep_b stays where the opening kick left it, about 1.4 V below the well,
+* so XPK1 stays on while the well moves. 20 um carries the 1 mA that a 2 V
+* well edge of a few ns needs.
+XPK1 GATE keep_b W W sg13_hv_pmos w=20u l=0.5u ng=4
 XPK2 keep_b GATE W W sg13_hv_pmos w=1u l=0.5u
 
 * boost capacitor, top plate on a2

@@ -1,11 +1,11 @@
 * Hamcap S7, a1 to VGH in step-up
 
-* The gate goes to ground to close and to VPOS to open. ON_H is the
-* VPOS-level step-up phase.
-.subckt switch_s7 A1 VGH W GATE ON_H VPOS VSS wsw=160u ngsw=16
+* The gate goes to ground to close and to VGH to open. ON_H is the
+* VGH-level step-up phase.
+.subckt switch_s7 A1 VGH W GATE ON_H VSS wsw=160u ngsw=16
 
-* gate driver, VPOS domain
-XDP GATE ON_H VPOS VPOS sg13_hv_pmos w=16u l=0.5u ng=4
+* gate driver, VGH domain
+XDP GATE ON_H VGH VGH sg13_hv_pmos w=16u l=0.5u ng=4
 XDN GATE ON_H VSS VSS sg13_hv_nmos w=16u l=0.6u ng=4
 
 * switch

@@ -1,12 +1,7 @@
-Hamcap phase generator and phase sequencer testbench
+* Phase generator and synthesised sequencer together, 1.5 us from zero
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../cells/phase_gen.sp
-.include ../build/cells/phase_sequencer.sp
-
-.param vdd_logic=1.2
-.temp 27
+.param vdd=1.0 vdd_logic=1.2
+.include $ROOT/build/cells/phase_sequencer.sp
 .option method=gear reltol=1e-4
 .nodeset v(pc)=0 v(pt)='vdd_logic'
 

@@ -1,10 +1,6 @@
-Hamcap phase generator testbench
+* Phase generator: gaps, late delay and edges into the sequencer pins
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../cells/phase_gen.sp
-
-.param vdd_logic=1.2
-.temp 27
+.param vdd=1.0 vdd_logic=1.2
 .option method=gear reltol=1e-4
 
 * The operating point does not converge at ss -40 C without a start hint.
@@ -21,13 +17,13 @@ RCLK clk_source clk 50
 XDUT clk pc pcl pt vdd vss phase_gen
 
 * sequencer input pins plus wire
-CLPC pc vss 50f
-CLPCL pcl vss 50f
-CLPT pt vss 50f
+XLPC pc vss cparasitic c=50f
+XLPCL pcl vss cparasitic c=50f
+XLPT pt vss cparasitic c=50f
 
 .control
 set num_threads=1
-tran 50p 420n
+tran 50p 420n uic
 
 * measure the third period, after start-up
 let supply = mean(v(vdd))

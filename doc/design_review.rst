@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut, by reading and
+hand calculation against the requirements. The first review raised findings
+1 to 11, the second raised cases 12 to 16. Each row below gives the failing
+case in short, how bad it is, what the design does about it, and the run or
+test that covers it. Results of the long runs are kept in the design notes.
+
+Severity is *breaks* (a row of the specification fails), *erodes* (margin
+goes, no row fails on its own) or *stalls* (the pump can stop working).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - S9 at ss_cold, VIN 0.95 V, full load: body effect puts its |Vt| near
+       1.25 V, so a gate at -3 VIN gives no overdrive and VGL settles near
+       -1.4 V.
+     - breaks vgl_max
+     - The closed gate is set by a diode string to ground at about -3.2 V. A
+       kick of -3VIN is not enough and a VBST kick alone reaches only -2 V, so
+       the kick comes from a cascoded driver that swings from VBST to a new
+       VNEG rail, about 4 V (cells/switch_s9.sp, cells/neg_rail.sp).
+     - S9 gate-level runs at ss_cold and ff_hot, VIN 0.95 and 1.05 V; vgl_max
+       and stress rows
+   * - 2
+     - S1 with a VIN + VDD gate at ss_cold: the source sits at VIN over the
+       substrate and keeps 0.04 to 0.13 V of overdrive, so C1 keeps a deficit
+       and VGH falls to 2.09 to 2.23 V.
+     - breaks vgh_min
+     - S1's closed gate is VPOS, the higher of VGH and VBST.
+     - switch tables of hamcap/sizing.py; vgh_min
+   * - 3
+     - S2 and S3 after step-up: the charge phase starts with a2 and b1 at
+       2 VIN, and a kick from there cannot reach below ground.
+     - breaks vgl_max at ss
+     - S2 and S3 close on a late charge phase about 2 ns after S1 and S4.
+     - benches/phase_gen.sp (late_delay_ns); vgl_max at ss_cold
+   * - 4
+     - Gate charge of S2 to S5 taken from VGL: 45 to 90 uA, half the load.
+     - breaks vgl_max, ripple_gl
+     - S2 to S5 close by kicks from VBST drivers. Nothing in the core draws
+       from VGL but S9's own path and the VGL clamp.
+     - pump bench figure core_gl_ua; vgl_max, ripple_gl
+   * - 5
+     - VGH allowance: residue, bottom plate, junctions and VPOS drive add up
+       to more than planned and leave about 10 mV at ss_cold.
+     - erodes the main figure
+     - Allowance itemised at 90 mV, S8 on VBST, the drive charge kept off VGH.
+     - vgh_min at every corner; loss items in the design notes
+   * - 6
+     - VGL allowance: residue, S9 and junctions pass the 149 mV of headroom.
+     - breaks vgl_max
+     - Charge loop at 25 ohm per switch, drive charge off VGL.
+     - vgl_max at every corner
+   * - 7
+     - Start from zero at ss_cold: with VGL at 0 the kicks from VGL stall the
+       pump, and an ideal load left on during all-off pushes VGL to +0.6 V.
+     - stalls every row
+     - Every kick comes from VBST or VNEG, which run from the clock before
+       enable. The bench loads have a 0.3 V knee and are on before enable,
+       and a clamp keeps VGL from rising a diode above ground.
+     - rise_gh and rise_gl at every corner; restart run at ss_cold
+   * - 8
+     - VPOS selector dead band: with VGH within a threshold of VBST neither
+       selector device conducts.
+     - stalls start-up
+     - VBST feeds VPOS from the first cycles and VPOS has 20 pF of hold. The
+       first cut showed that the band also covers the settled VGH at tt, so
+       each selector gate is now held a diode below the other input.
+     - supply-selector run from zero at ss_cold; rise rows
+   * - 9
+     - S6 in inverse with its gate at -3 VIN while a2 is still at +VIN: 4.2 V
+       across the oxide for up to 20 ns.
+     - breaks stress
+     - A boost capacitor from a2, charged to 2 VIN in step-up, is joined to
+       the gate in inverse only, by an isolated nmos, so the gate stays 2 VIN
+       below a2 while a2 falls.
+     - stress row at every corner over the whole run
+   * - 10
+     - Capacitive shifters carry only edges: with EN low the hold latches
+       wake at random and S4 with S5 shorts VIN to ground.
+     - breaks all-off
+     - The hold latches are keeper pairs to each switch's own well with no
+       pull-down path at all, so their only resting state is open. With EN
+       low or TEST high every driver rests at its open level.
+     - all-off runs from power-up and from a running pump, VIN and VDD current
+   * - 11
+     - CPU time: 25 runs of about 10 us would take 44 to 50 minutes of CI.
+     - breaks the CI aim
+     - Stress at no load only, a 4 us pump deck, a sequencer of 5 flip-flops.
+     - CI wall time and one pump run's CPU time in the design notes
