@@ -50,8 +50,8 @@ let i_gh = i(Vsense_gh)
 let i_gl = i(Vsense_gl)
 * PSP reports the channel current of S7 and S9 as a magnitude, and a
 * channel carries current from its higher terminal to its lower one
-let i_s7 = @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] * sgn(v(x1.a1) - v(vgh))
-let i_s9 = @n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids] * sgn(v(vgl) - v(x1.b2))
+let i_s7 = @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] * (v(x1.a1) - v(vgh)) / (abs(v(x1.a1) - v(vgh)) + 1e-3)
+let i_s9 = @n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids] * (v(vgl) - v(x1.b2)) / (abs(v(vgl) - v(x1.b2)) + 1e-3)
 let i_core_gh = i_s7 - i_gh
 let i_core_gl = i_s9 - i_gl
 let zero = 0*time

@@ -100,3 +100,61 @@ First review
      - breaks the CI aim
      - Stress at no load only, a 4 us pump deck, a sequencer of 5 flip-flops.
      - CI wall time and one pump run's CPU time in the design notes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 12
+     - The hold latches of S2 and S3 sit between their wells and VGL and see
+       4.2 V in every step-up, and the stress row looks only at the nine
+       switches.
+     - erodes lifetime
+     - The hold latches have no connection to VGL (finding 10), so the case
+       does not arise. Their keeper node is tied to the well by a small
+       capacitor in S3, whose well rises 2 VIN, to keep it within 3 V of the
+       well. A stress figure over every core transistor is not built yet.
+     - pending item ``stress_all_devices``
+   * - 13
+     - The kick capacitors of S2 and S3 and the boost capacitor of S6 are
+       recharged from the stack as their wells rise in step-up, which the
+       VGH budget leaves out.
+     - erodes the main figure
+     - Not fixed. The charge is about 2 pF times the well swing for each of
+       S2, S3 and S4 and is part of the VGH shortfall at tt. Raising the
+       kick drivers with the wells is the planned fix.
+     - pending item ``kick_charge_budget``; vgh_min
+   * - 14
+     - S9's gate must hold 3.15 to 3.25 V below ground at every corner, but a
+       diode clamp moves 0.5 V or more from -40 to 85 C, and the stress row
+       never runs -40 C with VDD at 1.32 V.
+     - breaks stress or vgl_max
+     - Confirmed on the S9 gate bench: -2.72 V at ss_cold and VIN 0.95 V, and
+       -3.45 V (3.55 V against the well) at ff_hot and VIN 1.05 V. A
+       temperature-compensated level and a stress row at -40 C, VIN 1.05 V and
+       VDD 1.32 V are still to come.
+     - ``make block-s9_gate``; pending items ``s9_gate_reference`` and
+       ``stress_cold_high_supply``
+   * - 15
+     - After step-up S4 is kicked from VIN and ends barely on, so C2 keeps
+       part of its deficit into the inverse transfer.
+     - breaks vgl_max at ss
+     - Confirmed at tt: after step-up S4's gate reaches only about -0.7 V
+       against -1.35 V after inverse, and C2 ends the charge phase 0.11 V
+       short. The helper switch that grounds b2 first is not built yet.
+     - pending item ``s4_after_step_up``; vgl_max
+   * - 16
+     - No run puts the extracted core into the pump deck, so every row passes
+       on the schematic while the layout may miss the main figure.
+     - breaks the main figure after layout
+     - The core is not drawn yet. A configuration of kind analog whose pump
+       runs use the extracted core comes with the layout.
+     - pending item ``core_extracted``
