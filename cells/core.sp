@@ -56,11 +56,11 @@ XW9 B2 VSS well_9 well_select
 * switches
 * S1 to S4 are the charge loop at 25 ohm, S5 to S7 the transfer path at
 * 50 ohm and S9 200 ohm, from the tables of hamcap/sizing.py at tt
-XS1 A1 VIN gate_1 gate_1b chg_pb chg_hb VGH VBST VSS switch_s1 wsw=220u ngsw=22 wstart=100u ngstart=10
+XS1 A1 VIN gate_1 gate_1b chg_pb chg_hb VGH VBST VSS switch_s1 wsw=300u ngsw=30 wstart=100u ngstart=10
 XS2 A2 VIN well_2 gate_2 late_h late_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p
 XS3 B1 VSS well_3 gate_3 late_h late_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p ckb=0.45p cgw=120f
 XS4 B2 VSS well_4 gate_4 chg_h chg_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p
-XS5 B2 VIN well_5 gate_5 up_h up_hb VBST VSS switch_kick wsw=250u ngsw=25 ck=1.5p
+XS5 B2 VIN well_5 gate_5 up_h up_hb VBST VSS switch_kick wsw=350u ngsw=35 ck=2p
 XS6 A2 B1 well_6 gate_6 trans_h trans_hb up_lb inv_l VBST VSS VIN switch_s6 wsw=300u ngsw=30 ck=2p cb=10p
 XS7 A1 VGH well_7 gate_7 up_p VSS switch_s7 wsw=160u ngsw=16
 XS8 A1 gate_8 inv_hb VBST VSS switch_s8 wsw=60u ngsw=6

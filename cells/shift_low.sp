@@ -20,14 +20,22 @@ XN1 node_1 node_2 VNEG VNEG sg13_hv_nmos w=0.4u l=3u
 XN2 node_2 node_1 VNEG VNEG sg13_hv_nmos w=0.4u l=3u
 
 * output buffers between VSS and VNEG
-XB1P out_1 node_1 VSS VSS sg13_hv_pmos w=4u l=0.5u
-XB1N out_1 node_1 VNEG VNEG sg13_hv_nmos w=2u l=0.6u
-XB2P OUT out_1 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
-XB2N OUT out_1 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
-XB3P outb_1 node_2 VSS VSS sg13_hv_pmos w=4u l=0.5u
-XB3N outb_1 node_2 VNEG VNEG sg13_hv_nmos w=2u l=0.6u
-XB4P OUTB outb_1 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
-XB4N OUTB outb_1 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
+* Each output is taken through three stages from the latch node whose rising
+* edge makes its falling edge, because the pmos pull-ups flip the latch in
+* about 1 ns while the weak latch nmos take about 3 ns. OUT and OUTB fall
+* fast and rise late, so S9 and SQ let go quickly at the end of inverse.
+XB1P out_1 node_2 VSS VSS sg13_hv_pmos w=2u l=0.5u
+XB1N out_1 node_2 VNEG VNEG sg13_hv_nmos w=1u l=0.6u
+XB2P out_2 out_1 VSS VSS sg13_hv_pmos w=6u l=0.5u
+XB2N out_2 out_1 VNEG VNEG sg13_hv_nmos w=3u l=0.6u
+XB3P OUT out_2 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
+XB3N OUT out_2 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
+XB4P outb_1 node_1 VSS VSS sg13_hv_pmos w=2u l=0.5u
+XB4N outb_1 node_1 VNEG VNEG sg13_hv_nmos w=1u l=0.6u
+XB5P outb_2 outb_1 VSS VSS sg13_hv_pmos w=6u l=0.5u
+XB5N outb_2 outb_1 VNEG VNEG sg13_hv_nmos w=3u l=0.6u
+XB6P OUTB outb_2 VSS VSS sg13_hv_pmos w=16u l=0.5u ng=4
+XB6N OUTB outb_2 VNEG VNEG sg13_hv_nmos w=8u l=0.6u ng=2
 
 * isolated p-well of the nmos above
 XISO VNEG NW VSS isolbox w=30u l=20u

@@ -28,7 +28,9 @@ XCKB keep_b kick_b cap_cmim w={sqrt(ckb/1.5e-3)} l={sqrt(ckb/1.5e-3)}
 * XCKW lets keep_b follow part of a well swing. S3's well rises by 2 VIN in
 * step-up, and without it keep_b would sit 3.6 V below the well.
 XPK1 GATE keep_b W W sg13_hv_pmos w=20u l=0.5u ng=4
-XPK2 keep_b GATE W W sg13_hv_pmos w=1u l=0.5u
+* XPK2 turns XPK1 off as soon as the gate goes down, so the latch
+* regenerates even when keep_b starts below the well
+XPK2 keep_b GATE W W sg13_hv_pmos w=6u l=0.5u
 XCKW W keep_b cap_cmim w={sqrt(cgw/1.5e-3)} l={sqrt(cgw/1.5e-3)}
 
 * switch

@@ -8,7 +8,7 @@
 .subckt switch_s1 A1 VIN GATE GATE_B OFF_H OFF_B VGH VBST VSS wsw=220u ngsw=22 wstart=100u ngstart=10
 
 * gate driver, VGH domain
-* 30 um pull-up charges about 0.6 pF of gate in under 1 ns
+* 30 um pull-up charges about 0.8 pF of gate in about 1 ns
 XDP GATE OFF_H VGH VGH sg13_hv_pmos w=30u l=0.5u ng=6
 XDN GATE OFF_H VSS VSS sg13_hv_nmos w=16u l=0.6u ng=4
 

@@ -29,7 +29,9 @@ XCKB keep_b kick_b cap_cmim w=14u l=14u
 * so XPK1 stays on while the well moves. 20 um carries the 1 mA that a 2 V
 * well edge of a few ns needs.
 XPK1 GATE keep_b W W sg13_hv_pmos w=20u l=0.5u ng=4
-XPK2 keep_b GATE W W sg13_hv_pmos w=1u l=0.5u
+* XPK2 turns XPK1 off as soon as the gate goes down, so the latch
+* regenerates even when keep_b starts below the well
+XPK2 keep_b GATE W W sg13_hv_pmos w=6u l=0.5u
 
 * gate clamp, three diode-connected pmos from ground in grounded wells
 XD1 clamp_1 clamp_1 VSS VSS sg13_hv_pmos w=4u l=0.5u

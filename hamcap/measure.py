@@ -36,11 +36,12 @@ class MeasureError(ValueError):
 
 
 class Figures(dict):
-    """Figure name to value, with free-text notes kept apart from the numbers."""
+    """Figure name to value, with free-text notes and unmeasured figures apart."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
         self.notes = []
+        self.missing = {}
 
 
 def read_table(path):
@@ -87,7 +88,7 @@ def _is_number(text):
     return True
 
 
-def measure(table, period=PERIOD, window=WINDOW):
+def measure(table, period=PERIOD, window=WINDOW, partial=False):
     if not period > 0 or not window > 0:
         raise MeasureError("period and window must be positive")
     periods = math.floor(window / period * (1 + 1e-9))
@@ -118,10 +119,19 @@ def measure(table, period=PERIOD, window=WINDOW):
 
     enable = _enable_edge(time, signals["en"])
     for rail in ("vgh", "vgl"):
-        settle = _settle(time, signals[rail], figures[rail], rail)
-        if settle < enable:
-            raise MeasureError(f"{rail} enters 10 % of its settled value before en rises")
-        figures[f"rise_{rail[1:]}_us"] = 1e6 * (settle - enable)
+        name = f"rise_{rail[1:]}_us"
+        try:
+            settle = _settle(time, signals[rail], figures[rail], rail)
+            if settle < enable:
+                raise MeasureError(f"{rail} enters 10 % of its settled value before en rises")
+        except MeasureError as error:
+            # A rail that has not settled by the end of the run has no rise
+            # time. With partial, that figure alone is left out and named.
+            if not partial:
+                raise
+            figures.missing[name] = str(error)
+            continue
+        figures[name] = 1e6 * (settle - enable)
 
     figures["ripple_gh_mv"] = 1e3 * spread(signals["vgh"])
     figures["ripple_gl_mv"] = 1e3 * spread(signals["vgl"])
@@ -248,19 +258,26 @@ def main(argv=None):
                         help="refresh period in s (default %(default)g)")
     parser.add_argument("--window", type=float, default=WINDOW,
                         help="settled window at the end of the run in s (default %(default)g)")
+    parser.add_argument("--partial", action="store_true",
+                        help="leave out, and name on stderr, a rise time whose rail has not "
+                             "settled, and print the other figures")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(read_table(arguments.table),
-                          period=arguments.period, window=arguments.window)
+        figures = measure(read_table(arguments.table), period=arguments.period,
+                          window=arguments.window, partial=arguments.partial)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 2
 
     for note in figures.notes:
         print(f"# {note}")
+    for name, reason in figures.missing.items():
+        print(f"measure: {name} not measured: {reason}", file=sys.stderr)
+        print(f"# {name} not measured: {reason}")
     for name in FIGURES:
-        print(f"{name} = {format_value(figures[name])}")
+        if name in figures:
+            print(f"{name} = {format_value(figures[name])}")
     return 0
 
 

@@ -374,3 +374,44 @@ def test_reads_ngspice_wrdata():
     assert figures["rise_gl_us"] == pytest.approx(1e6 * wave.rise(120e-9), rel=0.03)
     assert figures["stress_v"] == pytest.approx(9 * 1.2 + 2.982, rel=0.005)
     assert 0 < figures["efficiency_pct"] < 100
+
+
+# partial mode, as the sign-off post runs it
+
+PARTIAL_ONLY = ("vgh leaves band at end", "vgl never settles", "rails settle before en")
+
+
+@pytest.mark.parametrize("case", PARTIAL_ONLY)
+def test_partial_leaves_out_only_the_unsettled_rise(case, tmp_path):
+    path = ERRORS[case](tmp_path / "pump.dat")
+    figures = measure(read_table(path), partial=True)
+    assert set(figures.missing) <= {"rise_gh_us", "rise_gl_us"}
+    assert figures.missing
+    for name in FIGURES:
+        assert (name in figures) != (name in figures.missing)
+
+
+def test_partial_names_the_right_rail(tmp_path):
+    path = write_changed(collapse_at_end)(tmp_path / "pump.dat")
+    figures = measure(read_table(path), partial=True)
+    assert list(figures.missing) == ["rise_gh_us"]
+    assert figures["rise_gl_us"] == pytest.approx(1e6 * wave.rise(wave.TAU_GL), rel=0.01)
+
+
+def test_partial_cli_prints_the_rest_and_names_the_gap(tmp_path):
+    path = write_changed(set_column(
+        "vgl", lambda table: wave.VGL * np.cos(2e6 * np.pi * table["time"])))(tmp_path / "pump.dat")
+    result = run_cli("--partial", path)
+    assert result.returncode == 0
+    assert "rise_gl_us not measured" in result.stderr
+    printed = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
+    assert "rise_gl_us" not in printed
+    assert "vgh" in printed and "rise_gh_us" in printed
+
+
+@pytest.mark.parametrize("case", sorted(set(ERRORS) - set(PARTIAL_ONLY)))
+def test_partial_still_fails_garbled_input(case, tmp_path):
+    path = ERRORS[case](tmp_path / "pump.dat")
+    result = run_cli("--partial", path)
+    assert result.returncode == 2
+    assert result.stdout == ""
