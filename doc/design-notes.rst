@@ -65,15 +65,20 @@ VPOS dead band at the settled VGH
    which neither selector device conducts, VPOS sagged to 1.3 V and S1's gate
    with it. Holding each selector gate a diode below the other input cut the
    shortfall to 0.3 V on a block bench, but then both devices conducted in
-   the band and VGH fed about 60 uA into VBST. VPOS is gone: S1's nmos half
-   and S7 take their gates from VGH, and a kicked pmos half of S1 charges C1
-   while VGH is low.
+   the band and VGH fed about 60 uA into VBST. VPOS is gone: S1's main device
+   and S7 take their gates from VGH, and a 100 um S1 device on VBST charges
+   C1 while VGH is low.
 
-Start-up at ss_cold
-   A 100 um nmos with its gate on VBST was first used as the start-up half
-   of S1. At ss_cold, VIN 0.95 V, it had 0.8 V of gate over a source at VIN
-   and stayed off, and VGH stopped at 0.26 V. It was replaced by the kicked
-   pmos half, closed in the late phase like S2.
+Start-up at ss_cold (open)
+   At ss_cold, VIN 0.95 V, the pump does not start: VGH stops at 0.26 V and
+   VGL at -0.45 V after 4 us. The start-up S1 device has only 0.8 V of gate
+   over a source at VIN there, but replacing it by a kicked pmos half of S1
+   (closed in the late phase like S2) changed nothing (VGH 0.26 V), and it
+   also cost 40 mV of VGH at tt, so it was taken out again. The run shows
+   S6's gate near 0.1 V through the whole charge phase while its well sits
+   at 0.86 V, so S6 conducts across the charge loop and C1 never charges.
+   The cause is still being traced; candidates are the boost switch SQ,
+   whose off level VNEG is only -1.6 V at ss_cold, and the S6 keeper.
 
 S6 open too late after inverse
    After an inverse transfer S6's gate rose over the whole charge phase
@@ -99,3 +104,208 @@ Second kick for S4 (abandoned)
    at ground, the fix of case 15, left S4 open for most of the charge phase,
    and VGH fell to 0.30 V at tt. The latch did not recover from the short
    pulse. It was taken out, and case 15 stays open.
+
+Runs of the first cut at tt
+---------------------------
+
+Each row is one whole-pump run by hand at tt, VIN 1.0 V, full load, 4 us
+from zero, schematic, with the change made just before it. They are the
+attempts on vgh_min, vgl_max, efficiency and the ripple rows so far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - VGH (V)
+     - VGL (V)
+     - Ripple GH / GL (mV)
+     - Efficiency (%)
+   * - 3
+     - offset VPOS selector, S9 kick capacitor 5 pF
+     - 2.184
+     - -1.219
+     - 218 / 147
+     - 23.6
+   * - 4
+     - keepers 20 um with the keeper node tied to the well
+     - 1.994
+     - -1.159
+     - 171 / 90
+     - 19.6
+   * - 5
+     - keeper node free again except in S3
+     - 2.234
+     - -1.177
+     - 242 / 153
+     - 31.0
+   * - 6
+     - VPOS removed, start-up S1 device on VBST, faster keeper kick
+     - 2.260
+     - -1.188
+     - 251 / 160
+     - 30.9
+   * - 8
+     - PCL 3.9 ns after PC, VNEG shifter resized
+     - 2.201
+     - -1.166
+     - 277 / 169
+     - 27.5
+   * - 11
+     - VNEG shifter outputs from the fast latch edges, XPK2 6 um
+     - 2.254
+     - -1.224
+     - 247 / 143
+     - 31.3
+   * - 12
+     - kicked pmos half of S1 in place of the start-up device
+     - 2.217
+     - -1.192
+     - 275 / 178
+     - 29.8
+   * - 13
+     - start-up device back, S1 300 um, S5 350 um with 2 pF
+     - 2.266
+     - -1.222
+     - 244 / 140
+     - 31.1
+
+Losses at tt
+------------
+
+Run 13 at the end of each charge phase (3.6 to 3.7 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - After
+     - C1 (V)
+     - C2 (V)
+     - Cause
+   * - inverse
+     - 0.949
+     - 0.959
+     - S1 and S3 residue, 51 and 41 mV
+   * - step-up
+     - 0.727
+     - 0.839
+     - S3 leaves b1 at 0.27 V and S4 leaves b2 at 0.13 V
+
+The step-up that follows a charge after inverse starts from 2.9 V of stack
+and settles VGH at 2.27 V against about 2.55 V for an ideal pump; the core
+draws 33 uA from VGH for the S1 and S7 drivers and their shifters, which is
+about 75 mV of it. The inverse follows the weaker charge after step-up and
+starts from only 1.57 V of stack, which is most of the VGL shortfall (VGL
+-1.22 V against about -1.77 V). VIN delivers 1.50 mA and VDD 0.30 mA, of
+which about 0.3 mA each goes into VBST for the kicks.
+
+Findings runs
+-------------
+
+S9 gate level (``make block-s9_gate``, switch_s9 with its well selector,
+rails from sources a little below their ideal values):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN (V)
+     - Closed gate (V)
+     - Gate to well, worst (V)
+   * - tt
+     - 1.00
+     - -3.11
+     - 3.14
+   * - ss_cold
+     - 0.95
+     - -2.72
+     - 2.72
+   * - ss_cold
+     - 1.05
+     - -2.90
+     - 2.91
+   * - ff_hot
+     - 0.95
+     - -3.28
+     - 3.36
+   * - ff_hot
+     - 1.05
+     - -3.45
+     - 3.55
+
+At ss_cold the kick is too small to reach the string and at ff_hot the
+string lets the gate go past -3.3 V, so the window of 3.15 to 3.25 V is met
+at no corner but tt.
+
+Switch sizes
+------------
+
+The widths in cells/core.sp, with Ron and gate charge at tt taken from the
+per-width figures of doc/sizing.rst at each switch's own closed gate level
+(the table's operating points, not the levels the first cut reaches). S1 also
+has a 100 um start-up device on VBST. The widths are below the table's
+ss_cold targets for S2 to S4 (643 um), because the kick capacitors and the
+VBST load grow with them; the charge-phase residue above is the price.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Width (um)
+     - Ron at tt (ohm)
+     - Gate charge at tt (pC)
+   * - S1
+     - 300
+     - 19
+     - 0.87
+   * - S2
+     - 400
+     - 33
+     - 1.06
+   * - S3
+     - 400
+     - 33
+     - 1.06
+   * - S4
+     - 400
+     - 33
+     - 1.06
+   * - S5
+     - 350
+     - 38
+     - 0.92
+   * - S6 step-up
+     - 300
+     - 44
+     - 0.79
+   * - S6 inverse
+     - 300
+     - 73
+     - 0.67
+   * - S7
+     - 160
+     - 45
+     - 0.83
+   * - S8
+     - 60
+     - 48
+     - 0.29
+   * - S9
+     - 250
+     - 212
+     - 0.41
+
+Sign-off run of the first cut
+-----------------------------
+
+One ``signoff run signoff/hamcap.toml`` on this machine (8 cores, 17 pump
+runs of 4 us, one thread each) took 954 s for the pump rows, about 7 minutes
+of one core per run. The rows met are function_typical, rise_gh, rise_gl,
+ripple_gl, stress, input_power, sequencer_bench and sequencer_reset; the
+others are in signoff/pending with their figures.
+
+Note that rise_gh and rise_gl are met at ss_cold and ss_hot only because the
+rails settle, within 10 %, on values far below their targets there (VGH
+0.27 V and 1.47 V). The stress row is met at every corner (3.24 V worst, at
+ff_hot), but it looks only at the nine switches' terminals, not at the
+helper devices (review case 12).

@@ -38,7 +38,8 @@ First review
        substrate and keeps 0.04 to 0.13 V of overdrive, so C1 keeps a deficit
        and VGH falls to 2.09 to 2.23 V.
      - breaks vgh_min
-     - S1's closed gate is VPOS, the higher of VGH and VBST.
+     - S1's main device takes its closed gate from VGH. A 100 um device on
+       VBST carries the start-up until VGH is up.
      - switch tables of hamcap/sizing.py; vgh_min
    * - 3
      - S2 and S3 after step-up: the charge phase starts with a2 and b1 at
@@ -75,10 +76,11 @@ First review
      - VPOS selector dead band: with VGH within a threshold of VBST neither
        selector device conducts.
      - stalls start-up
-     - VBST feeds VPOS from the first cycles and VPOS has 20 pF of hold. The
-       first cut showed that the band also covers the settled VGH at tt, so
-       each selector gate is now held a diode below the other input.
-     - supply-selector run from zero at ss_cold; rise rows
+     - The first cut showed that the band also covers the settled VGH at
+       tt (VGH stopped at 1.85 V). The selector is gone: the VGH-domain drivers
+       of S1 and S7 run from VGH itself, and S1's start-up device runs from
+       VBST, which exists from the first clock periods.
+     - pump runs from zero at tt and ss_cold; rise rows
    * - 9
      - S6 in inverse with its gate at -3 VIN while a2 is still at +VIN: 4.2 V
        across the oxide for up to 20 ns.
@@ -98,7 +100,8 @@ First review
    * - 11
      - CPU time: 25 runs of about 10 us would take 44 to 50 minutes of CI.
      - breaks the CI aim
-     - Stress at no load only, a 4 us pump deck, a sequencer of 5 flip-flops.
+     - Stress at no load only, a 4 us pump deck with ``trtol=20``, a sequencer
+       of 5 flip-flops.
      - CI wall time and one pump run's CPU time in the design notes
 
 Second review

@@ -33,7 +33,21 @@ First cut, schematic with estimated wire loads, whole circuit from zero for
 corners and the open items are in `signoff/pending`, and the design notes
 keep the history.
 
-RESULTS_TABLE
+| Figure | Result at tt | Limit | Row |
+|---|---|---|---|
+| VGH, VIN 1.0 V, 200 uA | 2.266 V | at least 2.25 V | function_typical, met |
+| VGH, VIN 0.95 V, 200 uA | 2.112 V | at least 2.25 V | vgh_min, pending |
+| VGL, VIN 0.95 V, 100 uA | -1.117 V | at most -1.5 V | vgl_max, pending |
+| Rise of VGH / VGL to 10 % | 2.18 / 2.48 us | at most 4 us | rise_gh, rise_gl |
+| Ripple VGH / VGL | 244 / 140 mV | at most 250 / 150 mV | ripple_gh, ripple_gl |
+| Stress, VIN 1.05 V, no load | 3.20 V | at most 3.3 V | stress |
+| Efficiency, both supplies | 31.1 % | at least 40 % | efficiency, pending |
+| Input power | 1.85 mW | at most 2.2 mW | input_power |
+| Current drawn from VGH / VGL by the core | 33 / 12 uA | | |
+
+At ss_cold and ss_hot the pump does not reach its rails yet (VGH 0.27 V and
+1.47 V at full load), so the rise rows there are met only against those low
+settled values; see `signoff/pending`.
 
 ## Commands
 
