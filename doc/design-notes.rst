@@ -304,8 +304,31 @@ of one core per run. The rows met are function_typical, rise_gh, rise_gl,
 ripple_gl, stress, input_power, sequencer_bench and sequencer_reset; the
 others are in signoff/pending with their figures.
 
+The whole of ``.ci/run`` in a fresh clone, with an empty HOME, took 1014 s
+of wall time and ended in SIGNOFF OPEN.
+
 Note that rise_gh and rise_gl are met at ss_cold and ss_hot only because the
 rails settle, within 10 %, on values far below their targets there (VGH
 0.27 V and 1.47 V). The stress row is met at every corner (3.24 V worst, at
 ff_hot), but it looks only at the nine switches' terminals, not at the
 helper devices (review case 12).
+
+All-off and restart
+-------------------
+
+``make run-all_off CORNER=tt`` holds TEST high from power-up with EN high
+from 0.3 us, runs the pump from 2 us with no load, and puts it back in
+all-off at 4.5 us. From power-up VGH stays at 6 mV and VGL at 0.3 mV, so no
+switch closes. In all-off, before and after running, VIN draws 26.5 uA and
+VDD 200 uA: the clock keeps the phase generator and the VBST and VNEG rails
+running, and there is no path from VIN to ground through S4 and S5 (finding
+10). VGH holds 2.69 V when all-off begins and 2.72 V 1.5 us later.
+
+``make run-restart CORNER=ss_cold`` (VIN 0.95 V, full load) enables at
+0.3 us, drops EN from 3.3 us to 6.3 us and runs to 9.3 us. Before the drop
+VGH averages 0.267 V and VGL -0.457 V, the same as the pump run from zero
+at ss_cold, because the pump does not start at that corner yet. With EN low
+both rails fall to within 2 mV of ground, and after EN returns they come
+back to 0.261 V and -0.481 V, so a restart lands where the first start did.
+The restart itself stalls nothing more; the open item is the start at
+ss_cold.

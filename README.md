@@ -27,23 +27,26 @@ each rail is refreshed every 200 ns.
 
 ## Results
 
-First cut, schematic with estimated wire loads, whole circuit from zero for
-4 us, figures from `hamcap/measure.py`. The table is the output of one
-`make pump` run (tt, 27 C, VIN 1.0 V, VDD 1.2 V, full load); the other
-corners and the open items are in `signoff/pending`, and the design notes
-keep the history.
+First cut. Every figure below is from the schematic with estimated wire
+loads, simulated whole from zero for 4 us by benches/pump.sp and measured by
+`hamcap/measure.py`, in one `signoff run signoff/hamcap.toml` at tt (27 C,
+VDD 1.2 V). The run is named with each figure: *tt* is VIN 1.0 V at full
+load (the same run as `make pump`), *tt, 0.95* is VIN 0.95 V at full load
+and *tt, 1.05, no load* is the stress run. The other corners and the open
+items are in `signoff/pending`, and the design notes keep the history.
 
-| Figure | Result at tt | Limit | Row |
-|---|---|---|---|
-| VGH, VIN 1.0 V, 200 uA | 2.266 V | at least 2.25 V | function_typical, met |
-| VGH, VIN 0.95 V, 200 uA | 2.112 V | at least 2.25 V | vgh_min, pending |
-| VGL, VIN 0.95 V, 100 uA | -1.117 V | at most -1.5 V | vgl_max, pending |
-| Rise of VGH / VGL to 10 % | 2.18 / 2.48 us | at most 4 us | rise_gh, rise_gl |
-| Ripple VGH / VGL | 244 / 140 mV | at most 250 / 150 mV | ripple_gh, ripple_gl |
-| Stress, VIN 1.05 V, no load | 3.20 V | at most 3.3 V | stress |
-| Efficiency, both supplies | 31.1 % | at least 40 % | efficiency, pending |
-| Input power | 1.85 mW | at most 2.2 mW | input_power |
-| Current drawn from VGH / VGL by the core | 33 / 12 uA | | |
+| Figure | Run | Result | Limit | Row |
+|---|---|---|---|---|
+| VGH, 200 uA | tt | 2.266 V | at least 2.25 V | function_typical, met |
+| VGH, 200 uA | tt, 0.95 | 2.112 V | at least 2.25 V | vgh_min, pending |
+| VGL, 100 uA | tt, 0.95 | -1.117 V | at most -1.5 V | vgl_max, pending |
+| VGL, 100 uA | tt | -1.222 V | | |
+| Rise of VGH / VGL to 10 % | tt | 2.18 / 2.48 us | at most 4 us | rise_gh, rise_gl, met |
+| Ripple VGH / VGL | tt | 244 / 140 mV | at most 250 / 150 mV | ripple_gh, ripple_gl, met at tt |
+| Stress | tt, 1.05, no load | 3.20 V | at most 3.3 V | stress, met |
+| Efficiency, both supplies | tt | 31.1 % | at least 40 % | efficiency, pending |
+| Input power, both supplies | tt | 1.85 mW | at most 2.2 mW | input_power, met |
+| Current drawn from VGH / VGL by the core | tt | 33 / 12 uA | | |
 
 At ss_cold and ss_hot the pump does not reach its rails yet (VGH 0.27 V and
 1.47 V at full load), so the rise rows there are met only against those low
