@@ -1,10 +1,9 @@
 * Hamcap S1, a1 to VIN in the charge phase
 
 * The source sits at VIN over the grounded substrate, which adds about
-* 0.2 V to Vt, so the main device takes its gate from VGH (finding 2 of the
-* design review). A smaller device on VBST closes the loop while VGH is
-* still low at start-up. OFF_H and OFF_B are the inverse charge phase at the
-* VGH and VBST levels.
+* 0.2 V to Vt, so the main device takes its gate from VGH, not VBST. A
+* smaller device on VBST closes the loop while VGH is still low at start-up.
+* OFF_H and OFF_B are the inverse charge phase at the VGH and VBST levels.
 .subckt switch_s1 A1 VIN GATE GATE_B OFF_H OFF_B VGH VBST VSS wsw=220u ngsw=22 wstart=100u ngstart=10
 
 * gate driver, VGH domain

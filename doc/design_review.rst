@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and
-hand calculation against the requirements. The first review raised findings
-1 to 11, the second raised cases 12 to 16. Each row below gives the failing
+Two reviews of the plan, made by reading and hand calculation against the
+requirements, raised the cases below: findings 1 to 11 before the first cut
+and cases 12 to 16 while it was being built. Each row below gives the failing
 case in short, how bad it is, what the design does about it, and the run or
 test that covers it. Results of the long runs are kept in the design notes.
 
