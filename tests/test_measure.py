@@ -360,8 +360,14 @@ def test_cli_rejects_window_shorter_than_period(tmp_path):
 
 # real ngspice output
 
-def test_reads_ngspice_wrdata():
-    table = read_table(CASES / "wrdata_rc.dat")
+def test_reads_ngspice_wrdata(tmp_path):
+    # the table is written afresh by ngspice, so no waveform is kept in the tree
+    deck = tmp_path / "wrdata_rc.sp"
+    deck.write_text((CASES / "wrdata_rc.sp").read_text())
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 0, run.stderr
+    table = read_table(tmp_path / "wrdata_rc.dat")
     assert len(table) == 48
     assert len(table["time"]) == 281
     assert np.all(np.diff(table["time"]) > 0)
