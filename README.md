@@ -54,7 +54,9 @@ settled values; see `signoff/pending`.
 
 ## Commands
 
-Run the whole pump at the typical corner:
+Run the whole pump at the typical corner (nominal supplies, with the no-load
+stress run beside it); it prints each row as met or missed and exits
+non-zero while one is missed:
 
     make pump
 
