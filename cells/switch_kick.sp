@@ -13,6 +13,7 @@ XKNP kick CLOSE VBST VBST sg13_hv_pmos w=40u l=0.45u ng=8
 XKNN kick CLOSE VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4
 * The keeper kick must land before the main kick, or XPK1 is still on and
 * eats it, so this driver is sized for a faster edge than the main one.
+* 16 um keeper-kick driver into 0.3 to 0.5 pF
 XKPP kick_b CLOSEB VBST VBST sg13_hv_pmos w=16u l=0.45u ng=4
 XKPN kick_b CLOSEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
@@ -33,7 +34,8 @@ XPK1 GATE keep_b W W sg13_hv_pmos w=20u l=0.5u ng=4
 XPK2 keep_b GATE W W sg13_hv_pmos w=6u l=0.5u
 XCKW W keep_b cap_cmim w={sqrt(cgw/1.5e-3)} l={sqrt(cgw/1.5e-3)}
 
-* switch
+* switch, width from core.sp: 400 um (S2 to S4) is about 33 ohm and 350 um
+* (S5) about 38 ohm at Vgs -1.5 V
 XS T1 GATE T2 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
 
 * estimated wire loads

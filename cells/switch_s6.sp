@@ -11,6 +11,7 @@
 * kick drivers, VBST domain
 XKNP kick CLOSE VBST VBST sg13_hv_pmos w=40u l=0.45u ng=8
 XKNN kick CLOSE VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4
+* 16 um keeper-kick driver into 0.3 to 0.5 pF
 XKPP kick_b CLOSEB VBST VBST sg13_hv_pmos w=16u l=0.45u ng=4
 XKPN kick_b CLOSEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
@@ -34,16 +35,19 @@ XCB A2 boost cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 XWB boost VSS cparasitic c={cb*0.006}
 
 * boost ground, on in step-up (UPB_L at VNEG)
+* 10 um grounds the plate in a 45 ns step-up; the plate moves about 1 pC
 XSZ boost UPB_L VSS VSS sg13_hv_pmos w=10u l=0.5u ng=2
 
 * boost to gate, on in inverse (INV_L at VSS)
 * the p-well follows the lower of gate and boost plate
+* 20 um shares the boost plate with the gate within about 1 ns
 XSQ GATE INV_L boost sq_well sg13_hv_nmos w=20u l=0.6u ng=4
+* well selector devices carry only junction and displacement current
 XSW1 sq_well boost GATE sq_well sg13_hv_nmos w=2u l=0.6u
 XSW2 sq_well GATE boost sq_well sg13_hv_nmos w=2u l=0.6u
 XISO sq_well NW VSS isolbox w=20u l=12u
 
-* switch
+* switch, 300 um: about 44 ohm in step-up and 73 ohm in inverse
 XS A2 GATE B1 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
 
 * estimated wire loads

@@ -332,3 +332,17 @@ both rails fall to within 2 mV of ground, and after EN returns they come
 back to 0.261 V and -0.481 V, so a restart lands where the first start did.
 The restart itself stalls nothing more; the open item is the start at
 ss_cold.
+
+Simulation time
+   The first pump deck, with ``method=gear reltol=1e-4``, took about 6.5
+   minutes of CPU per simulated microsecond once the pump was switching
+   (2 us run at tt), which would have put a 5 us run near 30 minutes. Almost
+   all of it is device evaluation of about 500 PSP instances. Dropping to the
+   default reltol with ``trtol=20`` cut a 700 ns window from 87 s to 47 s
+   (``rusage all``), and the deck now runs 4 us, about 7 minutes of one core.
+
+Core currents with the wrong sign
+   The first figures for the current the core draws from VGL came out near
+   -230 uA, because PSP reports a channel current as a magnitude whatever
+   the direction. The deck now signs S7's and S9's currents by the voltage
+   across them before it subtracts the load current.
