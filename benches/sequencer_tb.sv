@@ -9,9 +9,9 @@ module sequencer_tb;
   localparam real Settle = 0.001;
   localparam int MinTransfers = 60;
 
-  logic pc = 0, pcl = 0, pt = 0;
+  logic pc = 0, pcl = 0, pt = 0, ptl = 0;
   logic en = 1'bx, test = 0;
-  wire chg, late, up, inv, hold;
+  wire chg, late, up, inv, invl, tie6, hold;
 
   real offsets[5] = '{10.0, 48.0, 51.5, 70.0, 98.5};
   int failures = 0;
@@ -22,12 +22,15 @@ module sequencer_tb;
       .pc  (pc),
       .pcl (pcl),
       .pt  (pt),
+      .ptl (ptl),
       .en  (en),
       .test(test),
       .chg (chg),
       .late(late),
       .up  (up),
       .inv (inv),
+      .invl(invl),
+      .tie6(tie6),
       .hold(hold)
   );
 
@@ -48,22 +51,29 @@ module sequencer_tb;
         pcl = 0;
       end
       #(Gap) pt = 1;
-      #(HalfPeriod - Gap) pt = 0;
+      #(LateDelay) ptl = 1;
+      #(HalfPeriod - Gap - LateDelay) begin
+        pt  = 0;
+        ptl = 0;
+      end
     end
 
   // last input edges
-  realtime pc_edge = -1.0, pcl_edge = -1.0, pt_edge = -1.0;
+  realtime pc_edge = -1.0, pcl_edge = -1.0, pt_edge = -1.0, ptl_edge = -1.0;
   always @(pc) pc_edge = $realtime;
   always @(pcl) pcl_edge = $realtime;
   always @(pt) pt_edge = $realtime;
+  always @(ptl) ptl_edge = $realtime;
 
   // invariants on a fine grid, off the stimulus times
   initial begin
     #1.05;
     forever begin
-      check(!(hold && (chg || late || up || inv)), "output high while hold is high");
+      check(!(hold && (chg || late || up || inv || invl || tie6)), "output high while hold is high");
       check(!(up && inv), "up and inv together");
-      check(!((chg || late) && (up || inv)), "charge and transfer together");
+      check(!((chg || late || tie6) && (up || inv || invl)), "charge and transfer together");
+      check(!invl || inv, "invl outside the inverse");
+      check(!tie6 || chg, "tie6 outside the charge phase");
       #0.1;
     end
   end
@@ -85,6 +95,15 @@ module sequencer_tb;
     #(Settle);
     if (en) check($realtime - pt_edge <= 2 * Settle, "inv edge without a pt edge");
   end
+  always @(invl) begin
+    #(Settle);
+    if (en) check($realtime - ptl_edge <= 2 * Settle, "invl edge without a ptl edge");
+  end
+  always @(tie6) begin
+    #(Settle);
+    if (en) check($realtime - pc_edge <= 2 * Settle || $realtime - pcl_edge <= 2 * Settle,
+                  "tie6 edge without a pc or pcl edge");
+  end
 
   // mode changes only in the gap before a charge phase
   always @(hold) begin
@@ -105,6 +124,8 @@ module sequencer_tb;
       held_transfers++;
     end else begin
       check(up ^ inv, "not exactly one transfer direction");
+      #(LateDelay);
+      check(invl === inv, "invl does not follow ptl in the inverse");
       if (previous == 2'b00) check(up, "first transfer after enable is not step-up");
       else check({up, inv} != previous, "transfers do not alternate");
       previous = {up, inv};
@@ -139,6 +160,18 @@ module sequencer_tb;
     check(late === !hold, "late does not follow pcl");
   end
 
+  // S6's tie: the whole charge phase after an inverse, its late part after a step-up
+  logic last_up = 1'b0;
+  always @(negedge pt) last_up = up;
+  always @(posedge pc) begin
+    #(Settle * 10);
+    if (!hold) check(tie6 === !last_up, "tie6 wrong at the start of a charge phase");
+  end
+  always @(posedge pcl) begin
+    #(Settle * 10);
+    if (!hold) check(tie6 === 1'b1, "tie6 low in the late charge phase");
+  end
+
   // scenario
   initial begin
     // en leaves x at power-up, which resets every flop
@@ -156,7 +189,7 @@ module sequencer_tb;
       #(offsets[round]) test = 1;
       #(350.0);
       check(hold, "test did not hold the pump");
-      check(!chg && !late && !up && !inv, "test did not turn every output off");
+      check(!chg && !late && !up && !inv && !invl && !tie6, "test did not turn every output off");
       #(100.0 * round) test = 0;
       #(100.0 * (4 + round));
     end
@@ -167,7 +200,7 @@ module sequencer_tb;
       #(offsets[round]) en = 0;
       #(0.5);
       check(hold, "en low did not assert hold at once");
-      check(!chg && !late && !up && !inv, "en low did not turn every output off at once");
+      check(!chg && !late && !up && !inv && !invl && !tie6, "en low did not turn every output off at once");
       #(250.0 + 100.0 * round);
       check(hold, "hold released while en is low");
       en = 1;

@@ -2,8 +2,8 @@
 
 .subckt hamcap VIN VDD VSS CLK EN TEST VGH VGL
 
-XPHASE CLK pc pcl pt VDD VSS phase_gen
-XSEQ pc pcl pt EN TEST chg late up inv hold VDD VSS phase_sequencer
+XPHASE CLK pc pcl pt ptl VDD VSS phase_gen
+XSEQ pc pcl pt ptl EN TEST chg late up inv invl tie6 hold VDD VSS phase_sequencer
 XCORE chg late up inv pc pt VGH VGL a1 b1 a2 b2 vbst vneg VIN VDD VSS core
 
 * flying and output capacitors, bottom plates on b1, b2 and ground

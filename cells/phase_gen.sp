@@ -8,7 +8,7 @@ XN OUT IN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XP OUT IN VDD VDD sg13_lv_pmos w=0.6u l=1u ng=1
 .ends phase_gen_delay
 
-.subckt phase_gen CLK PC PCL PT VDD VSS
+.subckt phase_gen CLK PC PCL PT PTL VDD VSS
 
 * clock receiver
 * small first stage to keep the load on the 50 ohm clock line near 2 fF
@@ -84,15 +84,31 @@ XLPB pcl_n late_10 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPCLN PCL pcl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XPCLP PCL pcl_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* dummy load on transfer_4
-* Mirrors the late chain and PCL gate hung on charge_4, so both gaps match.
-XTDL transfer_4 transfer_dummy VDD VSS phase_gen_delay
-XTLN VSS transfer_4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XTLP VDD transfer_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* late transfer chain and PTL, the mirror of PCL
+* The well ties and refresh switches of S6 and S9 close on PTL, once the
+* inverse has moved the flying nodes. Both chains hang on their fourth tap,
+* so the two gaps stay matched.
+XMD1 transfer_4 tlate_1 VDD VSS phase_gen_delay
+XMD2 tlate_1 tlate_2 VDD VSS phase_gen_delay
+XMD3 tlate_2 tlate_3 VDD VSS phase_gen_delay
+XMD4 tlate_3 tlate_4 VDD VSS phase_gen_delay
+XMD5 tlate_4 tlate_5 VDD VSS phase_gen_delay
+XMD6 tlate_5 tlate_6 VDD VSS phase_gen_delay
+XMD7 tlate_6 tlate_7 VDD VSS phase_gen_delay
+XMD8 tlate_7 tlate_8 VDD VSS phase_gen_delay
+XMD9 tlate_8 tlate_9 VDD VSS phase_gen_delay
+XMD10 tlate_9 tlate_10 VDD VSS phase_gen_delay
+XTLNA ptl_n transfer_4 ptl_s VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XTLNB ptl_s tlate_10 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XTLPA ptl_n transfer_4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XTLPB ptl_n tlate_10 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPTLN PTL ptl_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XPTLP PTL ptl_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * estimated wire loads
 XWPC PC VSS cparasitic c=5f
 XWPT PT VSS cparasitic c=5f
 XWPCL PCL VSS cparasitic c=5f
+XWPTL PTL VSS cparasitic c=5f
 
 .ends phase_gen

@@ -3,16 +3,21 @@
 // Every flop is clocked by the fall of pt, so enable, test and direction only
 // change in the gap before the next charge phase and no gated output can glitch.
 // en low clears every flop at once, with no clock needed, and holds the pump off.
+// tie6 ties S6's well to VIN for the whole charge phase after an inverse, and
+// only for its late part after a step-up, once a2 has come down.
 module phase_sequencer (
     input  logic pc,
     input  logic pcl,
     input  logic pt,
+    input  logic ptl,
     input  logic en,
     input  logic test,
     output logic chg,
     output logic late,
     output logic up,
     output logic inv,
+    output logic invl,
+    output logic tie6,
     output logic hold
 );
 
@@ -72,6 +77,14 @@ module phase_sequencer (
       .select(select_inv),
       .gated (inv)
   );
+  phase_gate gate_invl (
+      .phase (ptl),
+      .select(select_inv),
+      .gated (invl)
+  );
+
+  // dir is 1 during a charge phase that follows an inverse
+  assign tie6 = dir ? chg : late;
 
   assign hold = ~run;
 

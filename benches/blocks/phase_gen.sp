@@ -14,12 +14,13 @@ VVSS vss 0 0
 VCLK clk_source vss PULSE(0 'vdd_logic' 10n 1n 1n 49n 100n)
 RCLK clk_source clk 50
 
-XDUT clk pc pcl pt vdd vss phase_gen
+XDUT clk pc pcl pt ptl vdd vss phase_gen
 
 * sequencer input pins plus wire
 XLPC pc vss cparasitic c=50f
 XLPCL pcl vss cparasitic c=50f
 XLPT pt vss cparasitic c=50f
+XLPTL ptl vss cparasitic c=50f
 
 .control
 set num_threads=1
@@ -35,6 +36,8 @@ meas tran gap_tc trig v(pt) val=$&half fall=1 td=200n targ v(pc) val=$&half rise
 meas tran gap_ct trig v(pc) val=$&half fall=1 td=200n targ v(pt) val=$&half rise=1 td=200n
 meas tran late_delay trig v(pc) val=$&half rise=1 td=200n targ v(pcl) val=$&half rise=1 td=200n
 meas tran late_lead trig v(pcl) val=$&half fall=1 td=200n targ v(pc) val=$&half fall=1 td=200n
+meas tran tlate_delay trig v(pt) val=$&half rise=1 td=200n targ v(ptl) val=$&half rise=1 td=200n
+meas tran tlate_lead trig v(ptl) val=$&half fall=1 td=200n targ v(pt) val=$&half fall=1 td=200n
 meas tran pc_width trig v(pc) val=$&half rise=1 td=200n targ v(pc) val=$&half fall=1 td=200n
 meas tran pt_width trig v(pt) val=$&half rise=1 td=200n targ v(pt) val=$&half fall=1 td=300n
 
@@ -44,6 +47,8 @@ meas tran pt_rise trig v(pt) val=$&low rise=1 td=200n targ v(pt) val=$&high rise
 meas tran pt_fall trig v(pt) val=$&high fall=1 td=200n targ v(pt) val=$&low fall=1 td=200n
 meas tran pcl_rise trig v(pcl) val=$&low rise=1 td=200n targ v(pcl) val=$&high rise=1 td=200n
 meas tran pcl_fall trig v(pcl) val=$&high fall=1 td=200n targ v(pcl) val=$&low fall=1 td=200n
+meas tran ptl_rise trig v(ptl) val=$&low rise=1 td=200n targ v(ptl) val=$&high rise=1 td=200n
+meas tran ptl_fall trig v(ptl) val=$&high fall=1 td=200n targ v(ptl) val=$&low fall=1 td=200n
 
 meas tran supply_current avg i(VVDD) from=200n to=400n
 
@@ -52,10 +57,12 @@ let gap_tc_ns = gap_tc * 1e9
 let gap_ct_ns = gap_ct * 1e9
 let late_delay_ns = late_delay * 1e9
 let late_lead_ns = late_lead * 1e9
+let tlate_delay_ns = tlate_delay * 1e9
+let tlate_lead_ns = tlate_lead * 1e9
 let pc_width_ns = pc_width * 1e9
 let pt_width_ns = pt_width * 1e9
 let edge_max_ns = 0
-foreach edge pc_rise pc_fall pt_rise pt_fall pcl_rise pcl_fall
+foreach edge pc_rise pc_fall pt_rise pt_fall pcl_rise pcl_fall ptl_rise ptl_fall
   if $edge * 1e9 > edge_max_ns
     let edge_max_ns = $edge * 1e9
   end
@@ -66,6 +73,8 @@ echo "gap_tc_ns = $&gap_tc_ns"
 echo "gap_ct_ns = $&gap_ct_ns"
 echo "late_delay_ns = $&late_delay_ns"
 echo "late_lead_ns = $&late_lead_ns"
+echo "tlate_delay_ns = $&tlate_delay_ns"
+echo "tlate_lead_ns = $&tlate_lead_ns"
 echo "pc_width_ns = $&pc_width_ns"
 echo "pt_width_ns = $&pt_width_ns"
 echo "edge_max_ns = $&edge_max_ns"

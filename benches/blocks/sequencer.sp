@@ -19,20 +19,23 @@ REN en_source en 1k
 VTEST test_source vss 0
 RTEST test_source test 1k
 
-XPHASE clk pc pcl pt vdd vss phase_gen
-XSEQUENCER pc pcl pt en test chg late up inv hold vdd vss phase_sequencer
+XPHASE clk pc pcl pt ptl vdd vss phase_gen
+XSEQUENCER pc pcl pt ptl en test chg late up inv invl tie6 hold vdd vss phase_sequencer
 
 * estimated routing between the two blocks
-CWPC pc vss 20f
-CWPCL pcl vss 20f
-CWPT pt vss 20f
+XCWPC pc vss cparasitic c=20f
+XCWPCL pcl vss cparasitic c=20f
+XCWPT pt vss cparasitic c=20f
+XCWPTL ptl vss cparasitic c=20f
 
 * estimated level-shifter gates plus wire
-CLCHG chg vss 100f
-CLLATE late vss 100f
-CLUP up vss 100f
-CLINV inv vss 100f
-CLHOLD hold vss 100f
+XCLCHG chg vss cparasitic c=100f
+XCLLATE late vss cparasitic c=100f
+XCLUP up vss cparasitic c=100f
+XCLINV inv vss cparasitic c=100f
+XCLINVL invl vss cparasitic c=100f
+XCLTIE6 tie6 vss cparasitic c=100f
+XCLHOLD hold vss cparasitic c=100f
 
 .control
 set num_threads=1
@@ -42,7 +45,7 @@ rusage time
 let half = mean(v(vdd)) / 2
 
 * pulse counts
-foreach node chg late up inv
+foreach node chg late up inv invl tie6
   let count = 0
   let pulse = 1
   while pulse <= 20
@@ -61,6 +64,7 @@ meas tran first_chg when v(chg)=$&half rise=1
 meas tran first_late when v(late)=$&half rise=1
 meas tran first_up when v(up)=$&half rise=1
 meas tran first_inv when v(inv)=$&half rise=1
+meas tran first_invl when v(invl)=$&half rise=1
 meas tran first_up_end when v(up)=$&half fall=1
 
 * alternation, step-up first
@@ -84,12 +88,14 @@ let late_delay_ns = (first_late - first_chg) * 1e9
 let first_up_ns = first_up * 1e9
 let up_width_ns = (first_up_end - first_up) * 1e9
 let first_inv_ns = first_inv * 1e9
+let inv_late_delay_ns = (first_invl - first_inv) * 1e9
 echo "hold_fall_ns = $&hold_fall_ns"
 echo "first_chg_ns = $&first_chg_ns"
 echo "late_delay_ns = $&late_delay_ns"
 echo "first_up_ns = $&first_up_ns"
 echo "up_width_ns = $&up_width_ns"
 echo "first_inv_ns = $&first_inv_ns"
+echo "inv_late_delay_ns = $&inv_late_delay_ns"
 echo "alternation_errors = $&errors"
 .endc
 
