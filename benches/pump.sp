@@ -1,64 +1,104 @@
-* Hamcap pump: whole circuit from zero, loads on before enable
+* Hamcap pump: whole circuit from an estimated settled state
 
-* The run starts from all nodes at zero (uic) with the supplies ramping,
-* which is the power-up that the rise rows describe.
+* The run starts from initial conditions that the ideal pump gives, with the
+* supplies already up, and lasts until both rails have settled. The rise from
+* zero is benches/rise.sp. At load 0 the run also writes every node and the
+* expanded netlist for the stress figure over all transistors of the core.
 
 .param vdd=1.0 vdd_logic=1.2 load=1
+
+* starting levels, ideal pump at 5 MHz refresh with 180 pF flying capacitors
+* and the budgeted switch resistances: 2.9 kohm seen from VGH, 3.5 kohm from VGL
+.param vgh_start={3*vdd - load*200u*2.9k}
+.param vgl_start={-2*vdd + load*100u*3.5k}
+.param vbst_start={vdd + vdd_logic - 0.05}
+
+* run length: the rails start within about 60 mV and settle with a time
+* constant near 0.4 us, then two windows of 0.4 us are measured
+.param stop_time=3.2u
+Vstop stop_time 0 {stop_time}
+
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
-.option method=gear trtol=20
 
-* supplies ramp up in 50 ns, each through its source resistance
-Vvin vin_source 0 pwl(0 0 50n {vdd})
+* supplies through their source resistance
+Vvin vin_source 0 {vdd}
 Rvin vin_source vin 0.2
-Vvdd vdd_source 0 pwl(0 0 50n {vdd_logic})
+Vvdd vdd_source 0 {vdd_logic}
 Rvdd vdd_source vdd 0.5
 
-* 10 MHz clock through 50 ohm with 1 ns edges, enable at 300 ns
+* 10 MHz clock through 50 ohm with 1 ns edges, enable at 100 ns
 Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
 Rclk clk_source clk 50
-Ven en_source 0 pwl(0 0 300n 0 301n {vdd_logic})
+Ven en_source 0 pwl(0 0 100n 0 101n {vdd_logic})
 Ren en_source en 1k
 Vtest test_source 0 0
 Rtest test_source test 1k
 
-X1 vin vdd 0 clk en test vgh vgl hamcap
+X1 vin vdd 0 clk en test vgh vgl vgh_sense vgl_sense hamcap
+
+* the core's own connections to the rails, through ammeters
+Vcore_gh vgh vgh_sense 0
+Vcore_gl vgl_sense vgl 0
 
 * loads with a 0.3 V knee, never pushing a rail past ground
-Vsense_gh vgh vgh_load 0
+Vload_gh vgh vgh_load 0
 Bload_gh vgh_load 0 I = {200u*load} * min(1, max(0, v(vgh_load))/0.3)
-Vsense_gl vgl_load vgl 0
+Vload_gl vgl_load vgl 0
 Bload_gl 0 vgl_load I = {100u*load} * min(1, max(0, -v(vgl_load))/0.3)
 
-.save v(vgh) v(vgl) v(en) v(vin) v(vdd) i(Vvin) i(Vvdd) i(Vsense_gh) i(Vsense_gl)
-.save v(x1.a1) v(x1.b1) v(x1.a2) v(x1.b2) v(x1.vbst) v(x1.vneg)
-.save v(x1.xcore.gate_1) v(x1.xcore.gate_2) v(x1.xcore.gate_3) v(x1.xcore.gate_4)
-.save v(x1.xcore.gate_5) v(x1.xcore.gate_6) v(x1.xcore.gate_7) v(x1.xcore.gate_8) v(x1.xcore.gate_9)
-.save v(x1.xcore.well_2) v(x1.xcore.well_3) v(x1.xcore.well_4) v(x1.xcore.well_5)
+* estimated settled state, charge phase
+.ic v(vgh)={vgh_start} v(vgl)={vgl_start}
+.ic v(x1.a1)={vdd} v(x1.b1)=0 v(x1.a2)={vdd} v(x1.b2)=0
+.ic v(x1.vbst)={vbst_start} v(x1.vneg)={-vbst_start} v(x1.vndd)={-vdd_logic} v(x1.vg9)=-3.2
+
+* stress run: every node is saved
+.if (load == 0)
+Vstress stress_flag 0 1
+.save allv
+.else
+Vstress stress_flag 0 0
+.endif
+
+.save v(vgh) v(vgl) v(vin) v(vdd) i(Vvin) i(Vvdd) i(Vload_gh) i(Vload_gl) i(Vcore_gh) i(Vcore_gl)
+.save v(x1.a1) v(x1.b1) v(x1.a2) v(x1.b2)
+.save v(x1.xcore.gate_1) v(x1.xcore.gate_2) v(x1.xcore.gate_3) v(x1.xcore.gate_4) v(x1.xcore.gate_5)
+.save v(x1.xcore.gate_6) v(x1.xcore.gate_7) v(x1.xcore.gate_8) v(x1.xcore.gate_9)
+.save v(x1.xcore.well_1) v(x1.xcore.well_2) v(x1.xcore.well_3) v(x1.xcore.well_4)
 .save v(x1.xcore.well_6) v(x1.xcore.well_7) v(x1.xcore.well_9)
-.save @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] @n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
-tran 0.1n 4u uic
+let stress_run = @vstress[dc]
+if stress_run > 0.5
+  listing e > devices.txt
+end
+
+* The largest step is 1 ns. Halving it moved no figure by more than the
+* bound recorded in the design notes.
+let stop = @vstop[dc]
+let start = stop - 0.81u
+tran 0.2n $&stop $&start 1n uic
+rusage totaltime
+
+if stress_run > 0.5
+  write nodes.raw
+end
 
 * table for hamcap/measure.py
 let i_vin = -i(Vvin)
 let i_vdd = -i(Vvdd)
-let i_gh = i(Vsense_gh)
-let i_gl = i(Vsense_gl)
-* PSP reports the channel current of S7 and S9 as a magnitude, and a
-* channel carries current from its higher terminal to its lower one
-let i_s7 = @n.x1.xcore.xs7.xs.nsg13_hv_pmos[ids] * (v(x1.a1) - v(vgh)) / (abs(v(x1.a1) - v(vgh)) + 1e-3)
-let i_s9 = @n.x1.xcore.xs9.xs.nsg13_hv_pmos[ids] * (v(vgl) - v(x1.b2)) / (abs(v(vgl) - v(x1.b2)) + 1e-3)
-let i_core_gh = i_s7 - i_gh
-let i_core_gl = i_s9 - i_gl
-let zero = 0*time
+let i_gh = i(Vload_gh)
+let i_gl = i(Vload_gl)
+let i_core_gh = i(Vcore_gh)
+let i_core_gl = i(Vcore_gl)
+let zero = 0 * time
+let stress_run = zero + stress_run
 let s1_d = v(x1.a1)
 let s1_g = v(x1.xcore.gate_1)
 let s1_s = v(vin)
-let s1_w = zero
+let s1_w = v(x1.xcore.well_1)
 let s2_d = v(x1.a2)
 let s2_g = v(x1.xcore.gate_2)
 let s2_s = v(vin)
@@ -74,7 +114,7 @@ let s4_w = v(x1.xcore.well_4)
 let s5_d = v(x1.b2)
 let s5_g = v(x1.xcore.gate_5)
 let s5_s = v(vin)
-let s5_w = v(x1.xcore.well_5)
+let s5_w = v(vin)
 let s6_d = v(x1.a2)
 let s6_g = v(x1.xcore.gate_6)
 let s6_s = v(x1.b1)
@@ -93,12 +133,11 @@ let s9_s = v(vgl)
 let s9_w = v(x1.xcore.well_9)
 let vgh = v(vgh)
 let vgl = v(vgl)
-let en = v(en)
 let vin = v(vin)
 let vdd = v(vdd)
 set wr_vecnames
 set wr_singlescale
 set numdgt=12
-wrdata pump.dat vgh vgl en vin vdd i_vin i_vdd i_gh i_gl i_core_gh i_core_gl s1_d s1_g s1_s s1_w s2_d s2_g s2_s s2_w s3_d s3_g s3_s s3_w s4_d s4_g s4_s s4_w s5_d s5_g s5_s s5_w s6_d s6_g s6_s s6_w s7_d s7_g s7_s s7_w s8_d s8_g s8_s s8_w s9_d s9_g s9_s s9_w
+wrdata pump.dat vgh vgl vin vdd i_vin i_vdd i_gh i_gl i_core_gh i_core_gl stress_run s1_d s1_g s1_s s1_w s2_d s2_g s2_s s2_w s3_d s3_g s3_s s3_w s4_d s4_g s4_s s4_w s5_d s5_g s5_s s5_w s6_d s6_g s6_s s6_w s7_d s7_g s7_s s7_w s8_d s8_g s8_s s8_w s9_d s9_g s9_s s9_w
 .endc
 .end

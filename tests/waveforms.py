@@ -96,6 +96,7 @@ def pump_table(time=None, *, vgh_ripple=0.02, vgl_ripple=0.01, enable_at=ENABLE,
     table["i_gl"] = I_GL * ones
     table["i_core_gh"] = I_CORE_GH * ones + triangle(time, 4e-6)
     table["i_core_gl"] = I_CORE_GL * ones + triangle(time, 2e-6)
+    table["stress_run"] = 0 * ones
 
     # switches: the widest pair is d-w at 1.9 V unless a test says otherwise
     for k in range(1, 10):
@@ -108,6 +109,26 @@ def pump_table(time=None, *, vgh_ripple=0.02, vgl_ripple=0.01, enable_at=ENABLE,
 
 def expected_efficiency(i_vin=I_VIN, i_vdd=I_VDD):
     return 100 * (VGH * I_GH + abs(VGL) * I_GL) / (VIN * i_vin + VDD * i_vdd)
+
+
+def write_raw(path, vectors):
+    """Write real vectors as an ngspice binary rawfile, time first."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = [
+        "Title: test vectors",
+        "Date: none",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {points}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+               for index, name in enumerate(names)]
+    data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + data.tobytes())
+    return path
 
 
 def write_table(path, table, names=None):

@@ -28,7 +28,7 @@ Vsense_core_gl core_gl vgl 0
 
 .control
 set num_threads=1
-tran 25n 2u 0 25n
+tran 25n 3u 0 25n
 
 let i_vin = -i(Vvin)
 let i_vdd = -i(Vvdd)
@@ -41,6 +41,7 @@ let vgl = v(vgl)
 let en = v(en)
 let vin = v(vin)
 let vdd = v(vdd)
+let stress_run = 0 * time
 let s1_d = v(vin)
 let s1_g = v(en) * 1
 let s1_s = v(vgh)
@@ -81,7 +82,7 @@ let s9_w = v(vgl)
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
-wrdata wrdata_rc.dat vgh vgl en vin vdd i_vin i_vdd i_gh i_gl i_core_gh i_core_gl
+wrdata wrdata_rc.dat vgh vgl en vin vdd i_vin i_vdd i_gh i_gl i_core_gh i_core_gl stress_run
 + s1_d s1_g s1_s s1_w s2_d s2_g s2_s s2_w s3_d s3_g s3_s s3_w s4_d s4_g s4_s s4_w s5_d s5_g s5_s s5_w s6_d s6_g s6_s s6_w s7_d s7_g s7_s s7_w s8_d s8_g s8_s s8_w s9_d s9_g s9_s s9_w
 .endc
 
