@@ -1,0 +1,20 @@
+* Hamcap core trial: one of each structure that the drawn core needs
+
+.subckt core_trial INV A1 A2 G2 QA QB QG VIN VDD VBST VSS
+
+* S8 and the VBST shifter that drives it, as in the core
+XHINV INV inv_h inv_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
+XS8 A1 gate_8 inv_hb VBST VSS switch_s8 wsw=60u ngsw=6
+
+* 400 um charge-loop pmos in its own guarded n-well, the well from a selector
+XW2 A2 VIN well_2 well_select
+XS2 A2 G2 VIN well_2 sg13_hv_pmos w=400u l=0.5u ng=40
+
+* isolated nmos whose p-well follows the lower of its terminals, as S6's
+* boost switch. The layout puts q_well in the kit's isolbox (13 by 12 um,
+* n-ring on VIN). Its diodes are left out here because the sign-off LVS
+* does not take an isolbox instance yet.
+XQ QA QG QB q_well sg13_hv_nmos w=20u l=0.6u ng=4
+XQW1 q_well QA QB q_well sg13_hv_nmos w=2u l=0.6u
+XQW2 q_well QB QA q_well sg13_hv_nmos w=2u l=0.6u
+.ends core_trial
