@@ -13,7 +13,6 @@ import json
 import math
 import os
 import subprocess
-import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -132,9 +131,13 @@ class PCellLibrary:
         folder.mkdir(parents=True, exist_ok=True)
         requests, gds = folder / "pcells.json", folder / "pcells.gds"
         requests.write_text(json.dumps(list(self.requests.values()), indent=1))
-        python = os.environ.get("PYTHON_EXE", "python3")
         root = Path(__file__).resolve().parent.parent
-        subprocess.run([python, "-m", "hamcap.pcells", str(requests), str(gds)], check=True, cwd=root)
+        if os.environ.get("PYTHON_EXE"):
+            command = [os.environ["PYTHON_EXE"], "-m", "hamcap.pcells", str(requests.resolve()), str(gds.resolve())]
+        else:
+            command = ["klayout", "-zz", "-r", str(root / "hamcap" / "pcells.py"),
+                       "-rd", f"requests={requests.resolve()}", "-rd", f"out={gds.resolve()}"]
+        subprocess.run(command, check=True, cwd=root)
         library = gdstk.read_gds(str(gds))
         self.cells = {cell.name: cell for cell in library.cells}
         return self.cells
@@ -314,6 +317,14 @@ def isolbox(library, length, width, isosub, nwell, device=None):
 
 # The canvas
 
+def common_centroid(fingers):
+    """Gate order for two devices of as many fingers each, interleaved about
+    one centre: ABBA, ABBAABBA, ..."""
+    if fingers % 2:
+        raise LayoutError("common-centroid pairs need an even number of fingers each")
+    return ([0, 1, 1, 0] * fingers)[:2 * fingers]
+
+
 def pin(group, net, index=0, layer="Metal3"):
     """The index-th shape of a net in a placed group, lowest first."""
     shapes = sorted((rect for rect in group.rects if rect.net == net and rect.layer == layer), key=lambda r: (r.y0, r.x0))
@@ -405,14 +416,6 @@ class Floorplan:
             placed.append(self.place(group, x, y + offset))
             x = placed[-1].box[2] + gap
         return placed
-
-    def common_centroid(self, first, second, fingers):
-        """Gate order for two devices interleaved about the centre: ABBA, ABBAABBA, ..."""
-        unit = [0, 1, 1, 0]
-        order = (unit * fingers)[:2 * fingers]
-        if order.count(0) != fingers:
-            raise LayoutError("common-centroid pairs need an even number of fingers each")
-        return order
 
     # wells
 

@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from hamcap.artwork import Floorplan, LayoutError, pin, slots
+from hamcap.artwork import Floorplan, LayoutError, common_centroid, pin, slots
 from hamcap.schematic import read_cell, write_drawn
 
 # Vertical pitch of channel tracks, and the gaps that the well rules set.
@@ -25,7 +25,7 @@ def shifter_and_s8(fp, x, y):
     Columns pair each nmos with the pmos of the same stage."""
     columns = [
         (fp.mos("xhinv.xin", reach=0.6), [fp.mos("xhinv.xip", sides=["bottom"], bands=["xhinv.in_b", "VDD"], reach=0.6)]),
-        (fp.mos("xhinv.xln1", "xhinv.xln2", gates=[0, 1, 1, 0],
+        (fp.mos("xhinv.xln1", "xhinv.xln2", gates=common_centroid(2),
                 stripes=["xhinv.latch_b", "VSS", "xhinv.latch", "VSS", "xhinv.latch_b"],
                 bands=["VSS", "xhinv.latch_b", "xhinv.latch"], reach=0.4),
          [fp.mos("xhinv.xlp1", sides=["bottom"], bands=["xhinv.latch_b", "VBST"], reach=0.1),
@@ -134,7 +134,7 @@ def shifter_and_s8(fp, x, y):
     fp.label("VBST", "Metal3", vbst_tie.box[0] + 1, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
     fp.label("A1", "Metal4", (drain.x0 + drain.x1) / 2, (drain.y0 + drain.y1) / 2)
     fp.label("VSS", "Metal3", x + 1, y - 1.5)
-    return (x, y - 3.0, end, vbst_tie.box[3]), vbst_right
+    return (x, y - 3.0, end, vbst_tie.box[3])
 
 
 def switch_in_guarded_well(fp, x, y):
@@ -227,7 +227,7 @@ def isolated_nmos(fp, x, y):
 def core_trial(fp):
     # shifter and S8 at the bottom, the guarded pmos above, the isolated
     # nmos to its right on the VIN strap
-    block, right = shifter_and_s8(fp, 3.0, 0.0)
+    block = shifter_and_s8(fp, 3.0, 0.0)
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
 

@@ -1,7 +1,8 @@
 """Write the kit's PCells named in a JSON list into one GDS library.
 
-Run with the Python that carries the klayout module ($PYTHON_EXE):
+Run with the Python that carries the klayout module, or inside KLayout:
     $PYTHON_EXE -m hamcap.pcells REQUESTS.json OUT.gds
+    klayout -zz -r hamcap/pcells.py -rd requests=REQUESTS.json -rd out=OUT.gds
 Each request is {"name": cell name, "pcell": "nmosHV", "params": {"w": "2u", ...}}.
 """
 
@@ -44,4 +45,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    if "requests" in globals():
+        main([globals()["requests"], globals()["out"]])
+    else:
+        main(sys.argv[1:])
