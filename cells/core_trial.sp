@@ -1,10 +1,15 @@
 * Hamcap core trial: one of each structure that the drawn core needs
 
-.subckt core_trial INV A1 A2 G2 QA QB QG VIN VDD VBST VSS
+.subckt core_trial INV A1 A2 G2 QA QB QG K KB VIN VDD VBST VSS
 
 * S8 and the VBST shifter that drives it, as in the core
 XHINV INV inv_h inv_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
 XS8 A1 gate_8 inv_hb VBST VSS switch_s8 wsw=60u ngsw=6
+
+* matched coupling pair from the shifter into a floating latch outside the
+* trial, bottom plates on the driven side, 96 fF each
+XCK K inv_h cap_cmim w=8u l=8u
+XCKB KB inv_hb cap_cmim w=8u l=8u
 
 * 400 um charge-loop pmos in its own guarded n-well, the well from a selector
 XW2 A2 VIN well_2 well_select

@@ -24,7 +24,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
@@ -277,6 +277,52 @@ def dress(library, group):
     group.box = (snap(min(bx0, left)), snap(min(by0, bottom)), snap(max(bx1, right)), snap(max(by1, top)))
 
 
+def cap(library, device, units=1, column=0):
+    """One of units equal parts of a cap_cmim, both plates brought down to
+    Metal3 pads: the bottom plate's under its left edge, the top plate's
+    beside its right edge. column moves both pads 2.3 um right, so that the
+    risers of two interleaved capacitors pass each other."""
+    width, length = um(device.params["w"]), snap(um(device.params["l"]) / units)
+    key = library.request("cmim", w=si(width), l=si(length))
+    top, bottom = device.terminals["plus"], device.terminals["minus"]
+    group = Group(device.name, kind="cap_cmim", cells=[(key, 0, 0, 0)])
+    group.devices.append((device, 1, width, length))
+    middle, shift = length / 2, 2.3 * column
+    if length < 2.4:
+        raise LayoutError(f"{device.name}: plates under 2.4 um leave no room for the pads")
+
+    # top plate out on TopMetal1 to a Metal5 landing clear of the bottom plate
+    pad = (width + 1.3 + shift, middle - 0.9, width + 2.8 + shift, middle + 0.9)
+    group.add("TopMetal1", width - 1.5, middle - 0.9, pad[2], middle + 0.9, top)
+    group.add("Metal5", *pad, top)
+    group.add("TopVia1", pad[0] + 0.54, middle - 0.21, pad[0] + 0.96, middle + 0.21)
+    pads = [(pad, top), ((-0.55 + shift, middle - 0.9, 1.0 + shift, middle + 0.9), bottom)]
+    for (x0, y0, x1, y1), net in pads:
+        for layer in ("Metal4", "Metal3"):
+            group.add(layer, x0, y0, x1, y1, net)
+        for via in ("Via4", "Via3"):
+            group.rects += via_grid(via, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, space=0.29)
+    group.box = (-0.6, -0.6, snap(width + 2.8 + 2.3), snap(length + 0.6))
+    return group
+
+
+def resistor(library, device):
+    """An rppd, rhigh or rsil bar with its two end contacts lifted to Metal3 pads."""
+    width, length = um(device.params["w"]), um(device.params["l"])
+    key = library.request(PCELLS[device.model], w=si(width), l=si(length), b=0)
+    group = Group(device.name, kind=device.model, cells=[(key, 0, 0, 0)])
+    group.devices.append((device, 1, width, length))
+    for (y0, y1), net in (((-0.43, -0.13), device.terminals["minus"]), ((length + 0.13, length + 0.43), device.terminals["plus"])):
+        for via in ("Via1", "Via2"):
+            group.add(via, width / 2 - 0.095, (y0 + y1) / 2 - 0.095, width / 2 + 0.095, (y0 + y1) / 2 + 0.095)
+        # the pads reach outwards for the kit's least Metal2 and Metal3 area
+        y0, y1 = (y0 - 0.2, y1) if y0 < 0 else (y0, y1 + 0.2)
+        for layer in ("Metal2", "Metal3"):
+            group.add(layer, 0.02, y0, width - 0.02, y1, net)
+    group.box = (-0.2, -0.63, snap(width + 0.2), snap(length + 0.63))
+    return group
+
+
 def tie(library, kind, width, height, net):
     """A substrate (ptap1) or well (ntap1) tie lifted to a Metal3 pin of the same size.
 
@@ -370,6 +416,13 @@ class Floorplan:
 
     def tie(self, kind, width, height, net):
         return tie(self.library, kind, width, height, net)
+
+    def passive(self, name, units=1, column=0):
+        """A MIM capacitor (or one of its units) or a poly resistor of the netlist."""
+        device = self.device(name)
+        if device.model == "cap_cmim":
+            return cap(self.library, device, units, column)
+        return resistor(self.library, device)
 
     def isolbox(self, name=None, length=None, width=None, isosub=None, nwell=None):
         """An isolated p-well from a netlist isolbox, or of a given size around the bulk net isosub."""
@@ -562,11 +615,16 @@ class Floorplan:
                 drawn[device.name].append((count, finger, length, box))
         for name, device in self.netlist.items():
             pieces = drawn.get(name, [])
+            if device.model == "cap_cmim" and pieces:
+                area = sum(finger * length for _, finger, length, _ in pieces)
+                if abs(area / (um(device.params["w"]) * um(device.params["l"])) - 1) > 0.005:
+                    problems.append(f"{name}: {area:.2f} um2 drawn in {len(pieces)} units")
+                continue
             if len(pieces) != 1:
                 problems.append(f"{name} is drawn {len(pieces)} times")
                 continue
             count, finger, length, box = pieces[0]
-            if device.model == "isolbox":
+            if device.model in ("isolbox", "rppd", "rhigh", "rsil"):
                 size = (um(device.params["w"]), um(device.params["l"]))
                 if size != (finger, length):
                     problems.append(f"{name}: drawn {finger} by {length} um, schematic {size}")

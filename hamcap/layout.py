@@ -106,6 +106,7 @@ def shifter_and_s8(fp, x, y):
     run("xhinv.out_1", 0, s2[1], s4[0])
     run("xhinv.outb_1", 1, s3[1], s5[0])
     run("inv_hb", 2, s5[1], s6[0])
+    run("inv_h", 3, s4[1], s4[1])
     run("gate_8", 0, s6[1], s7[0])
 
     fp.riser("INV", s0[0])
@@ -134,7 +135,28 @@ def shifter_and_s8(fp, x, y):
     fp.label("VBST", "Metal3", vbst_tie.box[0] + 1, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
     fp.label("A1", "Metal4", (drain.x0 + drain.x1) / 2, (drain.y0 + drain.y1) / 2)
     fp.label("VSS", "Metal3", x + 1, y - 1.5)
-    return (x, y - 3.0, end, vbst_tie.box[3])
+    return (x, y - 3.0, end, vbst_tie.box[3]), track
+
+
+def coupling_pair(fp, x, y, track):
+    """The matched coupling capacitors, two units each, stacked ABBA in one
+    column. Each capacitor's pads sit in its own column, so its two risers
+    pass the other's units, and the shifter's channel tracks run out to them."""
+    units = []
+    for name, column in (("xck", 0), ("xckb", 1), ("xckb", 1), ("xck", 0)):
+        units.append(fp.place(fp.passive(name, units=2, column=column), x, y))
+        y = units[-1].box[3] + 1.0
+    a, b = units[0], units[1]
+    for net, unit in (("inv_h", a), ("inv_hb", b)):
+        left = pin(unit, net)
+        centre = (left.x0 + left.x1) / 2
+        fp.track(net, (track[net].y0 + track[net].y1) / 2, track[net].x1 - 0.4, centre + 0.2)
+        fp.riser(net, centre)
+    for net, unit in (("K", a), ("KB", b)):
+        right = pin(unit, net)
+        fp.riser(net, (right.x0 + right.x1) / 2)
+        fp.label(net, "Metal3", (right.x0 + right.x1) / 2, (right.y0 + right.y1) / 2)
+    return units
 
 
 def switch_in_guarded_well(fp, x, y):
@@ -227,7 +249,8 @@ def isolated_nmos(fp, x, y):
 def core_trial(fp):
     # shifter and S8 at the bottom, the guarded pmos above, the isolated
     # nmos to its right on the VIN strap
-    block = shifter_and_s8(fp, 3.0, 0.0)
+    block, track = shifter_and_s8(fp, 3.0, 0.0)
+    coupling_pair(fp, block[2] + 3.0, 1.0, track)
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
 

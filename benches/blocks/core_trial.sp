@@ -28,12 +28,16 @@ Rg2 g2_source g2 50
 Ra2 a2 a2_meter 100
 Va2m a2_meter 0 0
 
+* coupling pair into the latch that the trial leaves out
+Rk k 0 1meg
+Rkb kb 0 1meg
+
 * isolated nmos left open, its gate held low
 Rqa qa 0 1meg
 Rqb qb 0 1meg
 Rqg qg 0 1k
 
-XDUT inv a1 a2 g2 qa qb qg vin vdd vbst 0 core_trial
+XDUT inv a1 a2 g2 qa qb qg k kb vin vdd vbst 0 core_trial
 
 .control
 set num_threads=1
