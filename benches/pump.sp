@@ -1,7 +1,7 @@
 * Hamcap pump: whole circuit from an estimated settled state
 
 * The run starts from initial conditions that the ideal pump gives, with the
-* supplies already up, and lasts until both rails have settled. The rise from
+* supplies ramping up, and lasts until both rails have settled. The rise from
 * zero is benches/rise.sp. At load 0 the run also writes every node and the
 * expanded netlist for the stress figure over all transistors of the core.
 
@@ -22,10 +22,10 @@ Vstop stop_time 0 {stop_time}
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
 
-* supplies through their source resistance
-Vvin vin_source 0 {vdd}
+* supplies ramp up in 20 ns, each through its source resistance
+Vvin vin_source 0 pwl(0 0 20n {vdd})
 Rvin vin_source vin 0.2
-Vvdd vdd_source 0 {vdd_logic}
+Vvdd vdd_source 0 pwl(0 0 20n {vdd_logic})
 Rvdd vdd_source vdd 0.5
 
 * 10 MHz clock through 50 ohm with 1 ns edges, enable at 100 ns
@@ -36,7 +36,10 @@ Ren en_source en 1k
 Vtest test_source 0 0
 Rtest test_source test 1k
 
+* The estimated settled state is put on the capacitors themselves, because
+* an .ic on a node leaves the capacitor model's inner node at zero.
 X1 vin vdd 0 clk en test vgh vgl vgh_sense vgl_sense hamcap
++ ic_gh={vgh_start} ic_gl={vgl_start} ic_fly={vdd} ic_bst={vbst_start}
 
 * the core's own connections to the rails, through ammeters
 Vcore_gh vgh vgh_sense 0
@@ -48,20 +51,16 @@ Bload_gh vgh_load 0 I = {200u*load} * min(1, max(0, v(vgh_load))/0.3)
 Vload_gl vgl_load vgl 0
 Bload_gl 0 vgl_load I = {100u*load} * min(1, max(0, -v(vgl_load))/0.3)
 
-* estimated settled state, charge phase
-.ic v(vgh)={vgh_start} v(vgl)={vgl_start}
-.ic v(x1.a1)={vdd} v(x1.b1)=0 v(x1.a2)={vdd} v(x1.b2)=0
-.ic v(x1.vbst)={vbst_start} v(x1.vneg)={-vbst_start} v(x1.vndd)={-vdd_logic} v(x1.vg9)=-3.2
 
 * stress run: every node is saved
 .if (load == 0)
-Vstress stress_flag 0 1
+Vstress stress_node 0 1
 .save allv
 .else
-Vstress stress_flag 0 0
+Vstress stress_node 0 0
 .endif
 
-.save v(vgh) v(vgl) v(vin) v(vdd) i(Vvin) i(Vvdd) i(Vload_gh) i(Vload_gl) i(Vcore_gh) i(Vcore_gl)
+.save v(stress_node) v(vgh) v(vgl) v(vin) v(vdd) i(Vvin) i(Vvdd) i(Vload_gh) i(Vload_gl) i(Vcore_gh) i(Vcore_gl)
 .save v(x1.a1) v(x1.b1) v(x1.a2) v(x1.b2)
 .save v(x1.xcore.gate_1) v(x1.xcore.gate_2) v(x1.xcore.gate_3) v(x1.xcore.gate_4) v(x1.xcore.gate_5)
 .save v(x1.xcore.gate_6) v(x1.xcore.gate_7) v(x1.xcore.gate_8) v(x1.xcore.gate_9)
@@ -70,8 +69,8 @@ Vstress stress_flag 0 0
 
 .control
 set num_threads=1
-let stress_run = @vstress[dc]
-if stress_run > 0.5
+let listing_wanted = @vstress[dc]
+if listing_wanted > 0.5
   listing e > devices.txt
 end
 
@@ -82,7 +81,8 @@ let start = stop - 0.81u
 tran 0.2n $&stop $&start 1n uic
 rusage totaltime
 
-if stress_run > 0.5
+let stress_run = v(stress_node)
+if stress_run[0] > 0.5
   write nodes.raw
 end
 
@@ -94,7 +94,6 @@ let i_gl = i(Vload_gl)
 let i_core_gh = i(Vcore_gh)
 let i_core_gl = i(Vcore_gl)
 let zero = 0 * time
-let stress_run = zero + stress_run
 let s1_d = v(x1.a1)
 let s1_g = v(x1.xcore.gate_1)
 let s1_s = v(vin)
