@@ -43,6 +43,7 @@ HEAD = (0.14, 0.48)  # poly head beyond the active edge
 HEAD_CONT = (0.25, 0.41)
 GATE_M1 = (0.20, 0.46)
 GATE_BAR = (0.18, 0.48)
+PAD = (-1.1, -0.5)   # pads below a device too short for bands
 
 
 def snap(value):
@@ -179,7 +180,7 @@ def _stripes_and_gates(cell, finger):
     return stripes, gates
 
 
-def mos(library, devices, gates=None, stripes=None, bands=None, sides=None, reach=0.0):
+def mos(library, devices, gates=None, stripes=None, bands=None, sides=None, reach=0.0, lean=False):
     """One row of fingers for one device, or several devices interleaved in one active area.
 
     devices: netlist devices of one model, finger width and length.
@@ -187,7 +188,8 @@ def mos(library, devices, gates=None, stripes=None, bands=None, sides=None, reac
     stripes: the net of each source/drain stripe (default: source, drain, source, ...).
     bands: stripe nets from bottom to top (default: source below drain).
     sides: 'top' or 'bottom' for each device's gate bar (default: top, then bottom).
-    reach: how far bands and gate bars run past the outer stripes, to make room for risers."""
+    reach: how far bands and gate bars run past the outer stripes, to make room for risers.
+    lean: stripes rise to Metal2 only under their own band, for less capacitance between terminals."""
     first = devices[0]
     finger = um(first.params["w"] / first.params.get("ng", 1))
     length = um(first.params["l"])
@@ -214,7 +216,7 @@ def mos(library, devices, gates=None, stripes=None, bands=None, sides=None, reac
     for i, device in enumerate(devices):
         group.devices.append((device, gates.count(i), finger, length))
     group.layout = dict(finger=finger, stripes=stripes, gates=gates, bands=bands, sides=sides,
-                        terminals=terminals, key=key, reach=reach)
+                        terminals=terminals, key=key, reach=reach, lean=lean)
     return group
 
 
@@ -227,18 +229,38 @@ def dress(library, group):
     if len(xs) != len(stripes) or len(polys) != len(gates):
         raise LayoutError(f"{group.name}: the PCell has {len(xs)} stripes and {len(polys)} gates")
 
-    # stripes to Metal2
+    height = (finger - 2 * BAND_EDGE - BAND_GAP * (len(bands) - 1)) / len(bands)
     half = STRIPE / 2
+    left, right = xs[0] - half - spec["reach"], xs[-1] + half + spec["reach"]
+    if height < 0.3:
+        if "bottom" in sides[:len(set(gates))]:
+            raise LayoutError(f"{group.name}: {finger} um fingers are too short for {len(bands)} bands")
+        # pads below the device, one for each stripe
+        for x, net in zip(xs, stripes):
+            group.add("Metal1", x - half, PAD[1], x + half, finger - 0.05, net)
+            for layer in ("Metal1", "Metal2", "Metal3"):
+                group.add(layer, x - 0.3, PAD[0], x + 0.3, PAD[1], net)
+            for via in ("Via1", "Via2"):
+                group.add(via, x - 0.095, sum(PAD) / 2 - 0.095, x + 0.095, sum(PAD) / 2 + 0.095)
+        _gate_bars(group, spec, polys, finger, left, right)
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        group.box = (snap(min(bx0, xs[0] - 0.3)), PAD[0], snap(max(bx1, xs[-1] + 0.3)), snap(finger + GATE_BAR[1]))
+        return
+
+    # stripes to Metal2
+    # A lean stripe keeps the PCell's narrow Metal1 and rises to Metal2 only
+    # under its own band, so that neighbouring stripes of the other terminal
+    # see each other on one layer and over half the finger.
     for x, net in zip(xs, stripes):
-        group.add("Metal1", x - half, 0.05, x + half, finger - 0.05, net)
-        group.add("Metal2", x - half, 0.05, x + half, finger - 0.05, net)
-        group.rects += via_grid("Via1", x - half + 0.05, 0.1, x + half - 0.05, finger - 0.1)
+        low, high = 0.05, finger - 0.05
+        if spec["lean"]:
+            low = BAND_EDGE + bands.index(net) * (height + BAND_GAP)
+            high = low + height
+        group.add("Metal1", x - half, low, x + half, high, net)
+        group.add("Metal2", x - half, low, x + half, high, net)
+        group.rects += via_grid("Via1", x - half + 0.05, low + 0.05, x + half - 0.05, high - 0.05)
 
     # one Metal3 band for each stripe net
-    height = (finger - 2 * BAND_EDGE - BAND_GAP * (len(bands) - 1)) / len(bands)
-    if height < 0.3:
-        raise LayoutError(f"{group.name}: {finger} um fingers are too short for {len(bands)} bands")
-    left, right = xs[0] - half - spec["reach"], xs[-1] + half + spec["reach"]
     for i, net in enumerate(bands):
         bottom = BAND_EDGE + i * (height + BAND_GAP)
         group.add("Metal3", left, bottom, right, bottom + height, net)
@@ -246,7 +268,17 @@ def dress(library, group):
             if stripe_net == net:
                 group.rects += via_grid("Via2", x - half + 0.05, bottom + 0.05, x + half - 0.05, bottom + height - 0.05)
 
-    # poly heads and gate bars
+    _gate_bars(group, spec, polys, finger, left, right)
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    used = {sides[index] for index in set(gates)}
+    top = finger + GATE_BAR[1] if "top" in used else by1
+    bottom = -GATE_BAR[1] if "bottom" in used else by0
+    group.box = (snap(min(bx0, left)), snap(min(by0, bottom)), snap(max(bx1, right)), snap(max(by1, top)))
+
+
+def _gate_bars(group, spec, polys, finger, left, right):
+    """Poly heads and gate bars, on the side that each device's gates face."""
+    gates, sides = spec["gates"], spec["sides"]
     for index, side in enumerate(sides):
         mine = [poly for poly, owner in zip(polys, gates) if owner == index]
         if not mine:
@@ -270,18 +302,13 @@ def dress(library, group):
         group.add("Metal2", bar_left, span(GATE_BAR)[0], bar_right, span(GATE_BAR)[1], net)
         group.add("Metal3", left, span(GATE_BAR)[0], right, span(GATE_BAR)[1], net)
 
-    (bx0, by0), (bx1, by1) = cell.bounding_box()
-    used = {sides[index] for index in set(gates)}
-    top = finger + GATE_BAR[1] if "top" in used else by1
-    bottom = -GATE_BAR[1] if "bottom" in used else by0
-    group.box = (snap(min(bx0, left)), snap(min(by0, bottom)), snap(max(bx1, right)), snap(max(by1, top)))
 
-
-def cap(library, device, units=1, column=0):
+def cap(library, device, units=1, column=0, flip=False):
     """One of units equal parts of a cap_cmim, both plates brought down to
     Metal3 pads: the bottom plate's under its left edge, the top plate's
-    beside its right edge. column moves both pads 2.3 um right, so that the
-    risers of two interleaved capacitors pass each other."""
+    beside its right edge, or the other way round when flipped. column moves
+    both pads 2.3 um inwards, so that the risers of two interleaved
+    capacitors pass each other."""
     width, length = um(device.params["w"]), snap(um(device.params["l"]) / units)
     key = library.request("cmim", w=si(width), l=si(length))
     top, bottom = device.terminals["plus"], device.terminals["minus"]
@@ -293,16 +320,25 @@ def cap(library, device, units=1, column=0):
 
     # top plate out on TopMetal1 to a Metal5 landing clear of the bottom plate
     pad = (width + 1.3 + shift, middle - 0.9, width + 2.8 + shift, middle + 0.9)
-    group.add("TopMetal1", width - 1.5, middle - 0.9, pad[2], middle + 0.9, top)
+    under = (-0.55 + shift, middle - 0.9, 1.0 + shift, middle + 0.9)
+    if flip:
+        pad = (-pad[2] + width, pad[1], -pad[0] + width, pad[3])
+        under = (width - under[2], under[1], width - under[0], under[3])
+        group.add("TopMetal1", pad[0], middle - 0.9, 1.5, middle + 0.9, top)
+        group.add("TopVia1", pad[2] - 0.96, middle - 0.21, pad[2] - 0.54, middle + 0.21)
+    else:
+        group.add("TopMetal1", width - 1.5, middle - 0.9, pad[2], middle + 0.9, top)
+        group.add("TopVia1", pad[0] + 0.54, middle - 0.21, pad[0] + 0.96, middle + 0.21)
     group.add("Metal5", *pad, top)
-    group.add("TopVia1", pad[0] + 0.54, middle - 0.21, pad[0] + 0.96, middle + 0.21)
-    pads = [(pad, top), ((-0.55 + shift, middle - 0.9, 1.0 + shift, middle + 0.9), bottom)]
+    pads = [(pad, top), (under, bottom)]
     for (x0, y0, x1, y1), net in pads:
         for layer in ("Metal4", "Metal3"):
             group.add(layer, x0, y0, x1, y1, net)
         for via in ("Via4", "Via3"):
             group.rects += via_grid(via, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, space=0.29)
     group.box = (-0.6, -0.6, snap(width + 2.8 + 2.3), snap(length + 0.6))
+    if flip:
+        group.box = (snap(-2.8 - 2.3), -0.6, snap(width + 0.6), snap(length + 0.6))
     return group
 
 
@@ -340,24 +376,26 @@ def tie(library, kind, width, height, net):
     return group
 
 
-def isolbox(library, length, width, isosub, nwell, device=None):
+def isolbox(library, length, width, isosub, nwell, device=None, turned=False):
     """The kit's isolated p-well with its contacted n-ring; the inside starts at (0, 0).
 
-    length runs along x and width along y, as in the PCell."""
+    length runs along x and width along y, as in the PCell, or the other way
+    round when the box is turned a quarter left."""
     key = library.request("isolbox", w=si(width), l=si(length), cont_ring="O")
     group = Group(f"isolbox:{isosub}", kind="isolbox")
-    group.cells.append((key, 0, 0, 0))
+    across, up = (width, length) if turned else (length, width)
+    group.cells.append((key, snap(width - 2.1), 0, math.pi / 2) if turned else (key, 0, 0, 0))
     if device:
         group.devices.append((device, 1, width, length))
-    group.box = (-1.05, -1.05, snap(length - 1.05), snap(width - 1.05))
-    group.inside = (0, 0, snap(length - 2.1), snap(width - 2.1))
+    group.box = (-1.05, -1.05, snap(across - 1.05), snap(up - 1.05))
+    group.inside = (0, 0, snap(across - 2.1), snap(up - 2.1))
     group.isosub, group.ring_net = isosub, nwell
     # The ring's own Metal1 is too narrow for a via, so a wider strip is
     # added on its outer side.
     for layer in ("Metal1", "Metal2", "Metal3"):
-        group.add(layer, -0.68, -1.0, length - 1.42, -0.4, group.ring_net)
-    group.rects += via_grid("Via1", -0.63, -0.95, length - 1.47, -0.45)
-    group.rects += via_grid("Via2", -0.63, -0.95, length - 1.47, -0.45)
+        group.add(layer, -0.68, -1.0, across - 1.42, -0.4, group.ring_net)
+    group.rects += via_grid("Via1", -0.63, -0.95, across - 1.47, -0.45)
+    group.rects += via_grid("Via2", -0.63, -0.95, across - 1.47, -0.45)
     return group
 
 
@@ -417,20 +455,20 @@ class Floorplan:
     def tie(self, kind, width, height, net):
         return tie(self.library, kind, width, height, net)
 
-    def passive(self, name, units=1, column=0):
+    def passive(self, name, units=1, column=0, flip=False):
         """A MIM capacitor (or one of its units) or a poly resistor of the netlist."""
         device = self.device(name)
         if device.model == "cap_cmim":
-            return cap(self.library, device, units, column)
+            return cap(self.library, device, units, column, flip)
         return resistor(self.library, device)
 
-    def isolbox(self, name=None, length=None, width=None, isosub=None, nwell=None):
-        """An isolated p-well from a netlist isolbox, or of a given size around the bulk net isosub."""
-        if name:
-            device = self.device(name)
-            return isolbox(self.library, um(device.params["l"]), um(device.params["w"]),
-                           device.terminals["isosub"], device.terminals["nwell"], device)
-        return isolbox(self.library, length, width, isosub, nwell)
+    def isolbox(self, name, turned=False):
+        """An isolated p-well of the netlist, turned a quarter left if asked."""
+        device = self.device(name)
+        if device.model != "isolbox":
+            raise LayoutError(f"{name} is no isolbox")
+        return isolbox(self.library, um(device.params["l"]), um(device.params["w"]),
+                       device.terminals["isosub"], device.terminals["nwell"], device, turned)
 
     def realise(self, groups):
         """Have KLayout draw every PCell requested so far, then dress the MOS groups."""
@@ -530,6 +568,40 @@ class Floorplan:
             raise LayoutError(f"riser of {net} at x = {x} finds {len(hits)} shape(s) to join")
         return self.trunk(net, x, min(rect.y0 for rect in hits), max(rect.y1 for rect in hits), width, layer)
 
+    def free_x(self, net, x0, x1, y0, y1, prefer=None, width=0.4, layer="Metal4"):
+        """The x nearest prefer (default the middle) in x0..x1 at which a
+        vertical wire from y0 to y1 keeps clear of every other net's shapes."""
+        nearby = [rect for rect in self.rects if rect.layer == layer and rect.y1 > y0 - 1 and rect.y0 < y1 + 1]
+        count = int((x1 - x0 - width) / GRID + 1e-6) + 1
+        centre = (x0 + x1) / 2 if prefer is None else prefer
+        for x in sorted((snap(x0 + width / 2 + i * GRID) for i in range(max(count, 0))), key=lambda x: abs(x - centre)):
+            probe = Rect(layer, x - width / 2, y0, x + width / 2, y1)
+            # A shape of the same net either overlaps the wire or keeps the
+            # spacing too, since a narrower gap is a notch.
+            if all(probe.gap(other) >= WIDE_SPACE - 1e-6 or (other.net == net and probe.overlap(other))
+                   for other in nearby):
+                return x
+        raise LayoutError(f"no room for a {layer} wire of {net} between x = {x0:.2f} and {x1:.2f}, y = {y0:.2f} to {y1:.2f}")
+
+    def join(self, net, shapes, track=None, prefer=None, width=0.4):
+        """Join Metal3 shapes of one net: by one Metal4 riser where they all
+        share an x, or by a riser from each to a Metal3 track at y = track.
+        Returns the risers' x."""
+        if track is None:
+            x0, x1 = max(shape.x0 for shape in shapes), min(shape.x1 for shape in shapes)
+            y0, y1 = min(shape.y0 for shape in shapes), max(shape.y1 for shape in shapes)
+            x = self.free_x(net, x0, x1, y0, y1, prefer, width)
+            self.trunk(net, x, y0, y1, width)
+            return [x]
+        places = []
+        for shape in shapes:
+            y0, y1 = min(shape.y0, track - width / 2), max(shape.y1, track + width / 2)
+            x = self.free_x(net, shape.x0, shape.x1, y0, y1, prefer, width)
+            self.trunk(net, x, y0, y1, width)
+            places.append(x)
+        self.track(net, track, min(places) - width / 2, max(places) + width / 2, width)
+        return places
+
     def label(self, net, layer, x, y):
         self.labels.append((net, layer, snap(x), snap(y)))
 
@@ -546,6 +618,9 @@ class Floorplan:
             if lower in ("Metal1", "Metal2"):
                 continue
             placed = defaultdict(list)
+            for rect in self.rects:
+                if rect.layer == via:
+                    placed[(int(rect.x0 // 2), int(rect.y0 // 2))].append(rect)
             for a in by_layer[lower]:
                 for b in by_layer[upper]:
                     if a.net == b.net and (a.route or b.route) and (box := a.overlap(b)):
@@ -563,10 +638,10 @@ class Floorplan:
         by the box around each such pair."""
         shapes = []
         for group, dx, dy in self.groups:
-            for key, x, y, _ in group.cells:
+            for key, x, y, rotation in group.cells:
                 for polygon in self.library.cells[key].polygons:
                     if (polygon.layer, polygon.datatype) == LAYERS[layer]:
-                        (a, b), (c, d) = polygon.bounding_box()
+                        (a, b), (c, d) = polygon.copy().rotate(rotation).bounding_box()
                         shapes.append(Rect(layer, snap(a + x + dx), snap(b + y + dy), snap(c + x + dx), snap(d + y + dy)))
         for _ in range(len(shapes)):
             joined = False

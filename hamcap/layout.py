@@ -6,7 +6,7 @@
 import argparse
 import sys
 
-from hamcap.artwork import Floorplan, LayoutError, common_centroid, pin, slots
+from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots
 from hamcap.schematic import read_cell, write_drawn
 
 # Vertical pitch of channel tracks, and the gaps that the well rules set.
@@ -35,7 +35,7 @@ def shifter_and_s8(fp, x, y):
         (fp.mos("xhinv.xb2n"), [fp.mos("xhinv.xb2p", sides=["bottom"], bands=["inv_h", "VBST"])]),
         (fp.mos("xhinv.xb4n"), [fp.mos("xhinv.xb4p", sides=["bottom"], bands=["inv_hb", "VBST"])]),
         (fp.mos("xs8.xdn"), [fp.mos("xs8.xdp", sides=["bottom"], bands=["gate_8", "VBST"])]),
-        (fp.mos("xs8.xs"), []),
+        (fp.mos("xs8.xs", lean=True), []),
     ]
     fp.realise([group for nmos, pmos in columns for group in [nmos, *pmos]])
 
@@ -125,10 +125,11 @@ def shifter_and_s8(fp, x, y):
         fp.riser(net_out, b)
     fp.riser("gate_8", s7[0])
 
-    # S8's drain: a wide pad over its band for the flying node
+    # S8's drain: a thin strap over its band for the flying node
     s8 = n[7]
-    drain = pin(s8, "A1")
-    fp.wire("A1", "Metal4", drain.x0, drain.y0, drain.x1, drain.y1)
+    band = pin(s8, "A1")
+    middle = (band.y0 + band.y1) / 2
+    drain = fp.wire("A1", "Metal4", band.x0, middle - 0.3, band.x1, middle + 0.3)
 
     fp.label("INV", "Metal3", track["INV"].x0 + 0.2, channel[0])
     fp.label("VDD", "Metal3", (vdd_tie.box[0] + vdd_tie.box[2]) / 2, (vdd_tie.box[1] + vdd_tie.box[3]) / 2)
@@ -162,7 +163,7 @@ def coupling_pair(fp, x, y, track):
 def switch_in_guarded_well(fp, x, y):
     """The 400 um pmos with its well selector in one n-well, inside an n-tap
     ring on the well and a p-tap ring on VSS."""
-    switch = fp.mos("xs2", bands=["VIN", "A2"])
+    switch = fp.mos("xs2", bands=["VIN", "A2"], lean=True)
     select_a = fp.mos("xw2.xpa", sides=["bottom"], bands=["A2", "well_2"])
     select_b = fp.mos("xw2.xpb", sides=["bottom"], bands=["VIN", "well_2"])
     fp.realise([switch, select_a, select_b])
@@ -210,7 +211,7 @@ def switch_in_guarded_well(fp, x, y):
 def isolated_nmos(fp, x, y):
     """An nmos in the kit's isolated p-well, whose well follows the lower of
     its terminals through two small selectors, with a p-tap on that node."""
-    box = fp.isolbox(length=13.0, width=12.0, isosub="q_well", nwell="VIN")
+    box = fp.isolbox("xqiso")
     switch = fp.mos("xq", bands=["QB", "QA"])
     select_1 = fp.mos("xqw1", bands=["q_well", "QB"])
     select_2 = fp.mos("xqw2", bands=["q_well", "QA"])
@@ -246,13 +247,251 @@ def isolated_nmos(fp, x, y):
     return placed
 
 
+def parts(fp, name):
+    """Helpers for one instance: its device names, and the net on a terminal of one of its devices."""
+    def part(local):
+        return f"{name}.{local}"
+
+    def net(local, terminal):
+        return fp.device(part(local)).terminals[terminal]
+    return part, net
+
+
+def s5_with_driver(fp, x, y, name="xs5"):
+    """S5 and its static driver. The driver's nmos lie in the isolated p-well
+    on VNDD, turned to run along the bottom; six channel tracks lie over its
+    ring, and the pmos row and the 400 um switch share one n-well on VIN
+    above them. The VDD input inverter stands at the left, its pmos in a
+    well of its own."""
+    part, net = parts(fp, name)
+    vin, vndd, vdd, vss = net("xs", "s"), net("xln1", "s"), net("xip", "s"), net("xin", "s")
+    out, gate = net("xs", "d"), net("xs", "g")
+    latch, latch_b, drive = net("xln1", "d"), net("xln2", "d"), net("xb1n", "d")
+    on, on_b = net("xin", "g"), net("xin", "d")
+
+    box = fp.isolbox(part("xiso"), turned=True)
+    nmos = [fp.mos(part("xln1")), fp.mos(part("xln2")),
+            fp.mos(part("xb1n"), bands=[vndd, drive], reach=0.6), fp.mos(part("xb2n"), bands=[vndd, gate])]
+    pmos = [fp.mos(part(local), sides=["bottom"], bands=[net(local, "d"), vin]) for local in ("xlp1", "xlp2", "xb1p", "xb2p")]
+    inverter = [fp.mos(part("xin"), reach=0.6), fp.mos(part("xip"), sides=["bottom"], bands=[on_b, vdd], reach=0.6)]
+    switch = fp.mos(part("xs"), sides=["bottom"], bands=[vin, out], lean=True)
+    fp.realise(nmos + pmos + inverter + [switch])
+
+    # the isolated well right of the inverter, nmos tops on one line
+    iso = fp.place(box, x + inverter[0].width + WELL_TO_NMOS + 0.2, y)
+    ix, iy, ix1, iy1 = iso.inside
+    top = iy + 7.6
+    vndd_tie = fp.place(fp.tie("ptap1", ix1 - ix - 1.4, 1.0, vndd), ix + 0.7, iy + 0.7)
+    placed_n, left = [], ix + 1.2
+    for group in nmos:
+        placed_n.append(fp.put(group, left - group.box[0], top - group.layout["finger"]))
+        left = placed_n[-1].box[2] + 1.0
+    for group in placed_n:
+        foot = pin(group, vndd)
+        fp.wire(vndd, "Metal3", foot.x0, vndd_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+
+    # inverter column, its nmos on a substrate tie
+    inverter_n = fp.put(inverter[0], x - inverter[0].box[0], top - inverter[0].layout["finger"])
+    vss_tie = fp.place(fp.tie("ptap1", inverter_n.width, 1.0, vss), inverter_n.box[0], inverter_n.box[1] - 1.6)
+    foot = pin(inverter_n, vss)
+    fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+
+    # pmos row one well gap above the isolated well's ring
+    bottom = iso.box[3] + WELL_TO_WELL + 0.62
+    inverter_p = fp.put(inverter[1], inverter_n.origin[0], bottom)
+    placed_p, left = [], inverter_p.box[2] + WELL_TO_WELL
+    for group in pmos:
+        placed_p.append(fp.put(group, left - group.box[0], bottom))
+        left = placed_p[-1].box[2] + 0.4
+    row_top = max(group.box[3] for group in placed_p)
+    vin_tie = fp.place(fp.tie("ntap1", placed_p[-1].box[2] - placed_p[0].box[0], 1.0, vin), placed_p[0].box[0], row_top + 0.3)
+    for group in placed_p:
+        band = pin(group, vin, -1)
+        fp.wire(vin, "Metal3", band.x0, band.y1 - 0.1, band.x1, vin_tie.box[1] + 0.5)
+    vdd_tie = fp.place(fp.tie("ntap1", inverter_p.width, 1.0, vdd), inverter_p.box[0], inverter_p.box[3] + 0.3)
+    fp.well(vdd, inverter_p.box[0], bottom - 0.62, inverter_p.box[2], vdd_tie.box[3])
+    band = pin(inverter_p, vdd, -1)
+    fp.wire(vdd, "Metal3", band.x0, band.y1 - 0.1, band.x1, vdd_tie.box[1] + 0.5)
+
+    # the switch over the tie, gate bar down, b2 band outermost
+    big = fp.put(switch, placed_p[0].box[0] - switch.box[0], vin_tie.box[3] + 1.2)
+    fp.well(vin, placed_p[0].box[0], bottom - 0.62, max(big.box[2], vin_tie.box[2]), big.box[3])
+
+    # channel
+    level = [top + 0.92 + i * TRACK for i in range(6)]
+    n = dict(zip(("xln1", "xln2", "xb1n", "xb2n"), placed_n))
+    p = dict(zip(("xlp1", "xlp2", "xb1p", "xb2p"), placed_p))
+
+    def gate_bar(group, device):
+        return pin(group, fp.device(part(device)).terminals["g"], -1 if group in placed_n + [inverter_n] else 0)
+
+    fp.join(on, [gate_bar(inverter_n, "xin"), gate_bar(inverter_p, "xip")])
+    fp.join(on_b, [pin(inverter_n, on_b), pin(inverter_p, on_b)])
+    fp.join(on, [gate_bar(inverter_n, "xin"), gate_bar(p["xlp1"], "xlp1")], level[0])
+    fp.join(on_b, [pin(inverter_n, on_b), gate_bar(p["xlp2"], "xlp2")], level[1])
+    fp.join(latch, [pin(n["xln1"], latch), pin(p["xlp1"], latch), gate_bar(n["xln2"], "xln2"),
+                    gate_bar(n["xb1n"], "xb1n"), gate_bar(p["xb1p"], "xb1p")], level[2])
+    fp.join(latch_b, [pin(n["xln2"], latch_b), pin(p["xlp2"], latch_b), gate_bar(n["xln1"], "xln1")], level[3])
+    fp.join(drive, [pin(n["xb1n"], drive), pin(p["xb1p"], drive), gate_bar(n["xb2n"], "xb2n"), gate_bar(p["xb2p"], "xb2p")], level[4])
+    fp.join(gate, [pin(n["xb2n"], gate), pin(p["xb2p"], gate)], level[5])
+    fp.join(gate, [pin(p["xb2p"], gate), pin(big, gate)])
+
+    # the switch's VIN band down to the tie, between the gate risers
+    vin_band = pin(big, vin)
+    for fraction in (0.1, 0.35, 0.65, 0.9):
+        centre = vin_band.x0 + fraction * (vin_band.x1 - vin_band.x0)
+        fp.join(vin, [metal3(vin_tie), vin_band], prefer=centre)
+
+    out_band = pin(big, out)
+    fp.label(out, "Metal3", (out_band.x0 + out_band.x1) / 2, (out_band.y0 + out_band.y1) / 2)
+    bar = gate_bar(inverter_n, "xin")
+    fp.label(on, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+    for tie, supply in ((vin_tie, vin), (vndd_tie, vndd), (vdd_tie, vdd), (vss_tie, vss)):
+        fp.label(supply, "Metal3", tie.box[0] + 1.0, (tie.box[1] + tie.box[3]) / 2)
+    return dict(box=(x, vss_tie.box[1], big.box[2], big.box[3]), out=out_band)
+
+
+def pin_of(fp, net, layer):
+    """The first routed shape of a net on a layer."""
+    return next(rect for rect in fp.rects if rect.net == net and rect.layer == layer)
+
+
+def metal3(group):
+    """The Metal3 of a tie or ring piece."""
+    return next(rect for rect in group.rects if rect.layer == "Metal3")
+
+
+def kicked_switch(fp, x, y, name="xs7", selector="xw7"):
+    """A pmos switch kicked from VBST (switch_kick), in its own well with the
+    well's selector. The switch, its keepers and the selector sit in one
+    n-well inside an n-tap ring and a p-tap guard ring; the kick drivers
+    stand right of the guard ring; a channel above both carries the kicked
+    nets up to the three capacitors in a row on top."""
+    part, net = parts(fp, name)
+    near, far, well, gate = (net("xs", terminal) for terminal in "dsbg")
+    keep_b, kick, kick_b = net("xpk1", "g"), net("xknp", "d"), net("xkpp", "d")
+    vbst, vss = net("xknp", "s"), net("xknn", "s")
+
+    switch = fp.mos(part("xs"), bands=[far, near], lean=True)
+    upper = [fp.mos(f"{selector}.xpa", sides=["bottom"], bands=[near, well]),
+             fp.mos(f"{selector}.xpb", sides=["bottom"], bands=[far, well]),
+             fp.mos(part("xpk1"), sides=["bottom"], bands=[gate, well]),
+             fp.mos(part("xpk2"), sides=["bottom"], bands=[keep_b, well], reach=0.6)]
+    drivers_n = [fp.mos(part("xknn")), fp.mos(part("xkpn"))]
+    drivers_p = [fp.mos(part(local), sides=["bottom"], bands=[net(local, "d"), vbst]) for local in ("xknp", "xkpp")]
+    fp.realise([switch] + upper + drivers_n + drivers_p)
+
+    # switch and upper row inside the rings
+    ring = 1.0
+    x0 = x + ring + WELL_TO_PTAP + 0.24 + ring + 0.62 + 0.62
+    y0 = y + ring + WELL_TO_PTAP + 0.24 + ring + 0.62 + 0.62
+    big = fp.put(switch, x0, y0)
+    gate_bar = pin(big, gate)
+    keep_track = gate_bar.y1 + 0.24 + 0.2
+    row_bottom = keep_track + 0.2 + 0.24 + 0.48 + 0.1
+    placed, left = [], x0 + 1.5
+    for group in upper:
+        placed.append(fp.put(group, left - group.box[0], row_bottom))
+        left = placed[-1].box[2] + 0.4
+    inside = (big.box[0], big.box[1], max(big.box[2], placed[-1].box[2]), max(group.box[3] for group in placed))
+    well_ring = fp.ring("ntap1", inside, ring, well, gap=0.0)
+    nwell = fp.well(well, well_ring[0] - 0.24, well_ring[1] - 0.24, well_ring[2] + 0.24, well_ring[3] + 0.24)
+    guard = fp.ring("ptap1", (nwell.x0, nwell.y0, nwell.x1, nwell.y1), ring, vss, gap=WELL_TO_PTAP)
+    for group in placed:
+        band = pin(group, well, -1)
+        fp.wire(well, "Metal3", band.x0, band.y1 - 0.1, band.x1, well_ring[3] - 0.5)
+
+    # the terminals leave on thin Metal4 straps through the rings, near to
+    # the left and far to the right
+    near_band, far_band = pin(big, near), pin(big, far)
+    middle = (near_band.y0 + near_band.y1) / 2
+    near_exit = fp.wire(near, "Metal4", guard[0] - 2.0, middle - 0.3, near_band.x0 + 2.0, middle + 0.3)
+    middle = (far_band.y0 + far_band.y1) / 2
+    far_exit = fp.wire(far, "Metal4", far_band.x1 - 2.0, middle - 0.3, guard[2] + 2.0, middle + 0.3)
+
+    # selector and keepers
+    sa, sb, k1, k2 = placed
+    fp.join(near, [near_band, pin(sa, near)])
+    fp.join(near, [near_band, pin(sb, near)])
+    fp.join(far, [far_band, pin(sb, far)])
+    fp.join(far, [far_band, pin(sa, far)])
+    fp.join(gate, [gate_bar, pin(k1, gate)])
+    fp.join(gate, [gate_bar, pin(k2, gate)])
+    fp.join(keep_b, [pin(k1, keep_b), pin(k2, keep_b)], keep_track)
+
+    # kick drivers right of the guard ring: nmos row on a substrate tie, a
+    # channel for CLOSE and CLOSEB, pmos row in a VBST well
+    dx = guard[2] + 3.0
+    tallest = max(group.layout["finger"] for group in drivers_n)
+    n_top = guard[1] + 1.0 + 0.5 + 0.52 + tallest
+    channel = [n_top + 0.92 + i * TRACK for i in range(4)]
+    p_bottom = channel[-1] + 0.2 + 0.24 + 0.48
+    if p_bottom - 0.62 < n_top + WELL_TO_NMOS:
+        p_bottom = n_top + WELL_TO_NMOS + 0.62
+    columns, left = [], dx
+    for nmos, pmos in zip(drivers_n, drivers_p):
+        placed_n = fp.put(nmos, left - nmos.box[0], n_top - nmos.layout["finger"])
+        placed_p = fp.put(pmos, placed_n.origin[0], p_bottom)
+        columns.append((placed_n, placed_p))
+        left = max(placed_n.box[2], placed_p.box[2]) + 0.6
+    d_right = max(group.box[2] for column in columns for group in column)
+    vss_tie = fp.place(fp.tie("ptap1", d_right - dx, 1.0, vss), dx, guard[1])
+    p_top = max(placed_p.box[3] for _, placed_p in columns)
+    vbst_tie = fp.place(fp.tie("ntap1", d_right - dx, 1.0, vbst), dx, p_top + 0.3)
+    fp.well(vbst, min(dx, columns[0][1].box[0]), p_bottom - 0.62, d_right, vbst_tie.box[3])
+    for placed_n, placed_p in columns:
+        foot = pin(placed_n, vss)
+        fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+        band = pin(placed_p, vbst, -1)
+        fp.wire(vbst, "Metal3", band.x0, band.y1 - 0.1, band.x1, vbst_tie.box[1] + 0.5)
+    for placed_n, placed_p in columns:
+        control = placed_n.devices[0][0].terminals["g"]
+        bar = pin(placed_n, control, -1)
+        fp.join(control, [bar, pin(placed_p, control)])
+        fp.label(control, "Metal3", bar.x1 - 0.2, (bar.y0 + bar.y1) / 2)
+
+    # capacitors in a row above, each with its top plate's pad on the left
+    bus = [max(guard[3], vbst_tie.box[3]) + 0.9 + i * TRACK for i in range(5)]
+    caps = [fp.passive(part(local), flip=True) for local in ("xck", "xckb", "xckw")]
+    cap_y, left, placed_caps = bus[-1] + 2.0, x + 0.5, []
+    for group in caps:
+        placed_caps.append(fp.place(group, left, cap_y))
+        left = placed_caps[-1].box[2] + 1.5
+    ck, ckb, ckw = placed_caps
+    fp.join(gate, [gate_bar, pin(ck, gate)], bus[0], prefer=gate_bar.x0)
+    fp.join(kick, [pin(columns[0][0], kick), pin(columns[0][1], kick), pin(ck, kick)], bus[1])
+    fp.join(kick_b, [pin(columns[1][0], kick_b), pin(columns[1][1], kick_b), pin(ckb, kick_b)], bus[2])
+    fp.join(keep_b, [pin(k1, keep_b), pin(ckb, keep_b), pin(ckw, keep_b)], bus[3])
+    ring_top = Rect("Metal3", well_ring[0] + 1.2, well_ring[3] - 0.8, well_ring[2] - 1.2, well_ring[3] - 0.2, well)
+    fp.join(well, [ring_top, pin(ckw, well)], bus[4], prefer=ring_top.x1)
+
+    fp.label(near, "Metal4", near_exit.x0 + 0.3, (near_exit.y0 + near_exit.y1) / 2)
+    fp.label(far, "Metal4", far_exit.x1 - 0.3, (far_exit.y0 + far_exit.y1) / 2)
+    for tie, supply in ((vss_tie, vss), (vbst_tie, vbst)):
+        fp.label(supply, "Metal3", tie.box[0] + 1.0, (tie.box[1] + tie.box[3]) / 2)
+    fp.label(vss, "Metal3", guard[0] + 0.5, (guard[1] + guard[3]) / 2)
+    top = max(group.box[3] for group in placed_caps)
+    return dict(box=(x, y, max(d_right, ckw.box[2]), top), near=near_exit, far=far_exit)
+
+
 def core_trial(fp):
-    # shifter and S8 at the bottom, the guarded pmos above, the isolated
-    # nmos to its right on the VIN strap
+    # shifter and S8 at the bottom with S7 beyond the coupling pair, the
+    # guarded pmos above with the isolated nmos to its right on the VIN
+    # strap, and S5 on top
     block, track = shifter_and_s8(fp, 3.0, 0.0)
-    coupling_pair(fp, block[2] + 3.0, 1.0, track)
+    units = coupling_pair(fp, block[2] + 3.0, 1.0, track)
+    s7 = kicked_switch(fp, max(unit.box[2] for unit in units) + 4.0, -3.0)
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
+    s5_with_driver(fp, 0.0, max(guard[3], iso.box[3]) + 3.0)
+
+    # a1 from S8's drain under the coupling pair to S7, thin and on the
+    # upper metals
+    drain = pin_of(fp, "A1", "Metal4")
+    low = -0.6
+    fp.wire("A1", "Metal4", drain.x1 - 0.6, low - 0.3, drain.x1, drain.y1)
+    fp.wire("A1", "Metal5", drain.x1 - 0.6, low - 0.3, s7["near"].x0 + 0.6, low + 0.3)
+    fp.wire("A1", "Metal4", s7["near"].x0, low - 0.3, s7["near"].x0 + 0.6, s7["near"].y1)
 
     # VSS from the rail under the shifter up the guard ring's left side
     fp.wire("VSS", "Metal3", guard[0], -3.0, 3.5, 0.84)

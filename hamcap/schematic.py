@@ -87,6 +87,10 @@ def read_library(paths):
                 if current:
                     subcircuits[current.name] = current
                 current = None
+            elif keyword in (".if", ".elseif", ".else", ".endif") and current:
+                # signoff's LVS takes the devices of every branch, so a cell
+                # that is drawn must choose its devices without .if.
+                raise SchematicError(f"{path}: {keyword} inside .subckt {current.name}; signoff's LVS reads every branch")
             elif current and not keyword.startswith("."):
                 current.lines.append(words)
     return subcircuits
@@ -137,9 +141,14 @@ def read_cell(top, folder="cells"):
     return cell[top.lower()].ports, flatten(cell, top)
 
 
+# Left out of the schematic that signoff compares. Extraction replaces the
+# wire loads. signoff's LVS cannot read an isolbox, which Magic extracts as
+# nothing, so the generator's own check holds each one to the schematic.
+NOT_COMPARED = {"cparasitic", "isolbox"}
+
+
 def write_drawn(top, out, folder="cells"):
-    """The cell's schematic as drawn: its subcircuits without the estimated
-    wire loads, which extraction replaces."""
+    """The cell's schematic as drawn: its subcircuits without the devices of NOT_COMPARED."""
     blocks, order = {}, []
     for path in sorted(Path(folder).glob("*.sp")):
         current = None
@@ -150,7 +159,7 @@ def write_drawn(top, out, folder="cells"):
                 blocks[words[1].lower()] = current
             elif current is not None:
                 model = [word for word in words[1:] if "=" not in word][-1:]
-                if words[0].startswith(".") or model != ["cparasitic"]:
+                if words[0].startswith(".") or not set(model) & NOT_COMPARED:
                     current.append(line)
                 if words[0].lower() == ".ends":
                     current = None
@@ -165,7 +174,7 @@ def write_drawn(top, out, folder="cells"):
                 visit(plain[-1].lower())
 
     visit(top.lower())
-    text = [f"* {top} as drawn, wire loads left to extraction"]
+    text = [f"* {top} as drawn, without wire loads and isolboxes"]
     for name in order:
         text += blocks[name] + [""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
