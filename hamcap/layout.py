@@ -372,7 +372,7 @@ def kicked_switch(fp, x, y, name="xs7", selector="xw7"):
     keep_b, kick, kick_b = net("xpk1", "g"), net("xknp", "d"), net("xkpp", "d")
     vbst, vss = net("xknp", "s"), net("xknn", "s")
 
-    switch = fp.mos(part("xs"), bands=[far, near], lean=True)
+    switch = fp.mos(part("xs"), bands=[near, far], lean=True)
     upper = [fp.mos(f"{selector}.xpa", sides=["bottom"], bands=[near, well]),
              fp.mos(f"{selector}.xpb", sides=["bottom"], bands=[far, well]),
              fp.mos(part("xpk1"), sides=["bottom"], bands=[gate, well]),

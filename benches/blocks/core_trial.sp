@@ -1,24 +1,45 @@
-* Core trial: S8 and the 400 um pmos closed, on-resistance through the drawn block
+* Core trial: each switch closed in turn, on-resistance through the drawn block
 
 .param vdd=1.0 vdd_logic=1.2
 .param vbst={vdd+vdd_logic-0.15}
+.param vgh={3*vdd-0.2}
 .option method=gear
 
-* Rails from sources through their source resistance. VBST stands in for the
-* boost rail, which is not in this bench, at the level the pump gives it.
+* Rails from sources through their source resistance. VBST, VNDD and VGH
+* stand in for the boost rail, the VNDD rail and the pump output, which are
+* not in this bench, at the levels the pump gives them.
 Vvdd vdd_source 0 {vdd_logic}
 Rvdd vdd_source vdd 1
 Vbst vbst_source 0 {vbst}
 Rbst vbst_source vbst 5
 Vvin vin_source 0 {vdd}
 Rvin vin_source vin 0.1
+Vndd vndd_source 0 {-vdd_logic}
+Rndd vndd_source vndd 5
+Vvgh vgh_source 0 {vgh}
+Rvgh vgh_source vgh 10
 
-* INV rises at 20 ns through 50 ohm, so S8's driver closes S8
-Vinv inv_source 0 pwl(0 0 20n 0 21n {vdd_logic})
+* The extraction carries no device for S5's isolated p-well, so its two
+* junctions are put back here across the ports that they join.
+XISO5 vndd vin 0 isolbox w=30u l=12u
+
+* S8 closes from 20 ns to 100 ns: INV through 50 ohm
+Vinv inv_source 0 pwl(0 0 20n 0 21n {vdd_logic} 100n {vdd_logic} 101n 0)
 Rinv inv_source inv 50
 
-* S8: a1 pulled up through 100 ohm, current read in Va1
-Va1 a1_source 0 0.5
+* S7 closes from 120 ns: UP_H and UP_HB at VBST level through 50 ohm
+Vup up_source 0 pwl(0 0 120n 0 121n {vbst})
+Rup up_source up_h 50
+Vupb upb_source 0 pwl(0 {vbst} 120n {vbst} 121n 0)
+Rupb upb_source up_hb 50
+
+* S5 closes from 20 ns: ON through 50 ohm
+Von on_source 0 pwl(0 0 20n 0 21n {vdd_logic})
+Ron on_source on 50
+
+* a1 through 100 ohm: 0.5 V into S8, then 0.2 V above VGH into S7, current
+* read in Va1m
+Va1 a1_source 0 pwl(0 0.5 102n 0.5 110n {vgh+0.2})
 Ra1 a1_source a1_meter 100
 Va1m a1_meter a1 0
 
@@ -27,6 +48,10 @@ Vg2 g2_source 0 {-vdd_logic}
 Rg2 g2_source g2 50
 Ra2 a2 a2_meter 100
 Va2m a2_meter 0 0
+
+* S5: b2 loaded by 100 ohm to ground
+Rb2 b2 b2_meter 100
+Vb2m b2_meter 0 0
 
 * coupling pair into the latch that the trial leaves out
 Rk k 0 1meg
@@ -37,15 +62,23 @@ Rqa qa 0 1meg
 Rqb qb 0 1meg
 Rqg qg 0 1k
 
-XDUT inv a1 a2 g2 qa qb qg k kb vin vdd vbst 0 core_trial
+XDUT inv on up_h up_hb a1 a2 b2 g2 qa qb qg k kb vgh vin vdd vndd vbst 0 core_trial
 
 .control
 set num_threads=1
 tran 0.1n 200n uic
 let s8_ron = v(a1)/i(Va1m)
 let s2_ron = (v(vin)-v(a2))/i(Va2m)
-meas tran s8_ron_ohm find s8_ron at=180n
-meas tran s8_gate_v find v(xdut.gate_8) at=180n
-meas tran s2_ron_ohm find s2_ron at=180n
+let s5_ron = (v(vin)-v(b2))/i(Vb2m)
+let s7_ron = (v(a1)-v(vgh))/i(Va1m)
+let s7_vgs = v(xdut.gate_7)-v(a1)
+meas tran s8_ron_ohm find s8_ron at=90n
+meas tran s8_gate_v find v(xdut.gate_8) at=90n
+meas tran s2_ron_ohm find s2_ron at=90n
+meas tran s5_ron_ohm find s5_ron at=90n
+meas tran s5_gate_v find v(xdut.gate_5) at=90n
+meas tran s7_ron_ohm find s7_ron at=195n
+meas tran s7_vgs_v find s7_vgs at=195n
+meas tran s7_well_v find v(xdut.well_7) at=195n
 .endc
 .end
