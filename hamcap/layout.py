@@ -7,7 +7,7 @@ import argparse
 import sys
 
 from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots
-from hamcap.schematic import read_cell, write_drawn
+from hamcap.schematic import SchematicError, read_cell, write_drawn
 
 # Vertical pitch of channel tracks, and the gaps that the well rules set.
 # A well of 3 um or more gets a buried n-layer 1 um beyond it, which must
@@ -522,7 +522,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         fp = draw(args.cell, args.out)
-    except LayoutError as error:
+    except (LayoutError, SchematicError) as error:
         sys.exit(f"layout: {error}")
     x0, y0, x1, y1 = fp.area()
     print(f"{args.cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(fp.netlist)} devices")

@@ -13,6 +13,7 @@ FUNCTIONS.update(min=min, max=max, abs=abs, int=int)
 # Kit devices that are drawn, and the wire loads that extraction replaces
 DRAWN = re.compile(r"sg13_(lv|hv)_(nmos|pmos)|cap_cmim|rppd|rhigh|rsil|isolbox", re.I)
 WIRE_LOADS = {"cparasitic", "ptap1", "ntap1"}
+TERMINALS = {"nmos": 4, "pmos": 4, "cap_cmim": 2, "rppd": 2, "rhigh": 2, "rsil": 2, "isolbox": 3}
 
 
 class SchematicError(ValueError):
@@ -93,6 +94,8 @@ def read_library(paths):
                 raise SchematicError(f"{path}: {keyword} inside .subckt {current.name}; signoff's LVS reads every branch")
             elif current and not keyword.startswith("."):
                 current.lines.append(words)
+        if current:
+            raise SchematicError(f"{path}: .subckt {current.name} has no .ends")
     return subcircuits
 
 
@@ -118,11 +121,15 @@ def flatten(subcircuits, top):
             name = words[0]
             plain = [word for word in words[1:] if "=" not in word]
             params = {key.lower(): value(text, scope) for key, text in (word.split("=", 1) for word in words[1:] if "=" in word)}
-            model = plain[-1].lower()
             path = prefix + name.lower()
+            if not plain:
+                raise SchematicError(f"{path}: no nets or model")
+            model = plain[-1].lower()
             if model in WIRE_LOADS:
                 continue
             if DRAWN.fullmatch(model):
+                if len(plain) - 1 != TERMINALS[model.split("_")[-1] if model.startswith("sg13_") else model]:
+                    raise SchematicError(f"{path}: {model} with {len(plain) - 1} nets")
                 devices.append(Device(path, model, [net(node) for node in plain[:-1]], params))
             elif model in subcircuits:
                 inner = subcircuits[model]
@@ -138,6 +145,8 @@ def flatten(subcircuits, top):
 
 def read_cell(top, folder="cells"):
     cell = read_library(sorted(Path(folder).glob("*.sp")))
+    if top.lower() not in cell:
+        raise SchematicError(f"no .subckt {top} in {folder}")
     return cell[top.lower()].ports, flatten(cell, top)
 
 
