@@ -382,7 +382,7 @@ def isolbox(library, length, width, isosub, nwell, device=None, turned=False):
     length runs along x and width along y, as in the PCell, or the other way
     round when the box is turned a quarter left."""
     key = library.request("isolbox", w=si(width), l=si(length), cont_ring="O")
-    group = Group(f"isolbox:{isosub}", kind="isolbox")
+    group = Group(device.name if device else f"isolbox:{isosub}", kind="isolbox")
     across, up = (width, length) if turned else (length, width)
     group.cells.append((key, snap(width - 2.1), 0, math.pi / 2) if turned else (key, 0, 0, 0))
     if device:
@@ -441,6 +441,8 @@ class Floorplan:
         self.labels = []
         self.wells = []       # (net, Rect)
         self.isolated = []    # (isosub net, Rect)
+        self.blocks = {}      # name: box, for the record
+        self.rings = []       # placed isolboxes
 
     # devices from the netlist
 
@@ -492,6 +494,8 @@ class Floorplan:
             inside = group.inside
             placed.inside = (inside[0] + dx, inside[1] + dy, inside[2] + dx, inside[3] + dy)
             self.isolated.append((group.isosub, Rect("iso", *placed.inside)))
+            placed.isosub, placed.ring_net = group.isosub, group.ring_net
+            self.rings.append(placed)
         return placed
 
     def put(self, group, x, y):
@@ -720,6 +724,14 @@ class Floorplan:
         for name in drawn:
             if name not in self.netlist:
                 problems.append(f"{name} is drawn but not in the schematic")
+
+        # Magic extracts nothing for an isolbox, so LVS passes a ring that
+        # nothing joins; each ring must at least carry a route of its net.
+        for placed in self.rings:
+            strip = next(rect for rect in placed.rects if rect.layer == "Metal3" and rect.net == placed.ring_net)
+            if not any(rect.route and rect.net == placed.ring_net and rect.layer in ("Metal3", "Metal4")
+                       and rect.overlap(strip) for rect in self.rects):
+                problems.append(f"the ring of {placed.name} carries no route of {placed.ring_net}")
         return problems
 
     def check_ports(self):

@@ -336,6 +336,13 @@ def s5_with_driver(fp, x, y, name="xs5"):
     fp.join(gate, [pin(n["xb2n"], gate), pin(p["xb2p"], gate)], level[5])
     fp.join(gate, [pin(p["xb2p"], gate), pin(big, gate)])
 
+    # the isolated well's ring to VIN round its right side
+    if iso.ring_net != vin:
+        raise LayoutError(f"{part('xiso')}: its ring is drawn on VIN, not on {iso.ring_net}")
+    strip = pin(iso, vin)
+    reach = fp.wire(vin, "Metal3", strip.x1 - 1.0, strip.y0, iso.box[2] + 2.5, strip.y1)
+    fp.join(vin, [reach, pin(big, vin)], prefer=iso.box[2] + 1.5)
+
     # the switch's VIN band down to the tie, between the gate risers
     vin_band = pin(big, vin)
     for fraction in (0.1, 0.35, 0.65, 0.9):
@@ -471,7 +478,7 @@ def kicked_switch(fp, x, y, name="xs7", selector="xw7"):
         fp.label(supply, "Metal3", tie.box[0] + 1.0, (tie.box[1] + tie.box[3]) / 2)
     fp.label(vss, "Metal3", guard[0] + 0.5, (guard[1] + guard[3]) / 2)
     top = max(group.box[3] for group in placed_caps)
-    return dict(box=(x, y, max(d_right, ckw.box[2]), top), near=near_exit, far=far_exit)
+    return dict(box=(x, y, max(d_right, ckw.box[2]), top), guard=guard, near=near_exit, far=far_exit)
 
 
 def core_trial(fp):
@@ -483,7 +490,13 @@ def core_trial(fp):
     s7 = kicked_switch(fp, max(unit.box[2] for unit in units) + 4.0, -3.0)
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
-    s5_with_driver(fp, 0.0, max(guard[3], iso.box[3]) + 3.0)
+    s5 = s5_with_driver(fp, 0.0, max(guard[3], iso.box[3]) + 3.0)
+    fp.blocks.update({"S8 and its VBST shifter": block,
+                      "coupling pair": (units[0].box[0], units[0].box[1], units[-1].box[2], units[-1].box[3]),
+                      "S7 with its well, drivers and capacitors": s7["box"],
+                      "S7 switch well inside its guard ring": s7["guard"],
+                      "400 um pmos in its guard ring": guard, "isolated nmos": iso.box,
+                      "S5 with its static driver": s5["box"]})
 
     # a1 from S8's drain under the coupling pair to S7, thin and on the
     # upper metals
@@ -526,6 +539,8 @@ def main(argv=None):
         sys.exit(f"layout: {error}")
     x0, y0, x1, y1 = fp.area()
     print(f"{args.cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(fp.netlist)} devices")
+    for name, (x0, y0, x1, y1) in fp.blocks.items():
+        print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":

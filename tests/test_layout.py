@@ -160,6 +160,11 @@ def test_isolated_nmos_inside_a_turned_isolbox(tmp_path):
     fp.groups.pop()
     placed = fp.place(box, 10, 20)
     fp.place(fp.mos("xq"), placed.inside[0] + 2, placed.inside[1] + 2)
+    assert fp.check_schematic() == ["the ring of xiso carries no route of A"]
+
+    # a ring that LVS cannot see must at least be wired to its net
+    strip = next(rect for rect in placed.rects if rect.layer == "Metal3" and rect.net == "A")
+    fp.wire("A", "Metal4", strip.x0, strip.y0, strip.x0 + 1, strip.y1 + 5)
     assert fp.check_schematic() == []
 
 
