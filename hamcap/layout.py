@@ -19,23 +19,39 @@ WELL_TO_PTAP = 1.6
 WELL_TO_WELL = 5.2
 
 
-def shifter_and_s8(fp, x, y):
+def parts(fp, name):
+    """Helpers for one instance: its device names, and the net on a terminal of one of its devices."""
+    def part(local):
+        return f"{name}.{local}"
+
+    def net(local, terminal):
+        return fp.device(part(local)).terminals[terminal]
+    return part, net
+
+
+def shifter_and_s8(fp, x, y, shifter="xhinv", switch="xs8"):
     """The VBST shifter driving S8: an nmos row with its gates up, a channel
     of four tracks, and a pmos row in the VBST well with its gates down.
     Columns pair each nmos with the pmos of the same stage."""
+    part, net = parts(fp, shifter)
+    own, own_net = parts(fp, switch)
+    control, in_b, vss, vdd = net("xin", "g"), net("xin", "d"), net("xin", "s"), net("xip", "s")
+    latch, latch_b, vbst = net("xln2", "d"), net("xln1", "d"), net("xlp1", "s")
+    out_1, outb_1, out, outb = (net(local, "d") for local in ("xb1n", "xb3n", "xb2n", "xb4n"))
+    gate, flying = own_net("xdn", "d"), own_net("xs", "d")
     columns = [
-        (fp.mos("xhinv.xin", reach=0.6), [fp.mos("xhinv.xip", sides=["bottom"], bands=["xhinv.in_b", "VDD"], reach=0.6)]),
-        (fp.mos("xhinv.xln1", "xhinv.xln2", gates=common_centroid(2),
-                stripes=["xhinv.latch_b", "VSS", "xhinv.latch", "VSS", "xhinv.latch_b"],
-                bands=["VSS", "xhinv.latch_b", "xhinv.latch"], reach=0.4),
-         [fp.mos("xhinv.xlp1", sides=["bottom"], bands=["xhinv.latch_b", "VBST"], reach=0.1),
-          fp.mos("xhinv.xlp2", sides=["bottom"], bands=["xhinv.latch", "VBST"], reach=0.1)]),
-        (fp.mos("xhinv.xb1n"), [fp.mos("xhinv.xb1p", sides=["bottom"], bands=["xhinv.out_1", "VBST"])]),
-        (fp.mos("xhinv.xb3n"), [fp.mos("xhinv.xb3p", sides=["bottom"], bands=["xhinv.outb_1", "VBST"])]),
-        (fp.mos("xhinv.xb2n"), [fp.mos("xhinv.xb2p", sides=["bottom"], bands=["inv_h", "VBST"])]),
-        (fp.mos("xhinv.xb4n"), [fp.mos("xhinv.xb4p", sides=["bottom"], bands=["inv_hb", "VBST"])]),
-        (fp.mos("xs8.xdn"), [fp.mos("xs8.xdp", sides=["bottom"], bands=["gate_8", "VBST"])]),
-        (fp.mos("xs8.xs", lean=True), []),
+        (fp.mos(part("xin"), reach=0.6), [fp.mos(part("xip"), sides=["bottom"], bands=[in_b, vdd], reach=0.6)]),
+        (fp.mos(part("xln1"), part("xln2"), gates=common_centroid(2),
+                stripes=[latch_b, vss, latch, vss, latch_b],
+                bands=[vss, latch_b, latch], reach=0.4),
+         [fp.mos(part("xlp1"), sides=["bottom"], bands=[latch_b, vbst], reach=0.1),
+          fp.mos(part("xlp2"), sides=["bottom"], bands=[latch, vbst], reach=0.1)]),
+        (fp.mos(part("xb1n")), [fp.mos(part("xb1p"), sides=["bottom"], bands=[out_1, vbst])]),
+        (fp.mos(part("xb3n")), [fp.mos(part("xb3p"), sides=["bottom"], bands=[outb_1, vbst])]),
+        (fp.mos(part("xb2n")), [fp.mos(part("xb2p"), sides=["bottom"], bands=[out, vbst])]),
+        (fp.mos(part("xb4n")), [fp.mos(part("xb4p"), sides=["bottom"], bands=[outb, vbst])]),
+        (fp.mos(own("xdn")), [fp.mos(own("xdp"), sides=["bottom"], bands=[gate, vbst])]),
+        (fp.mos(own("xs"), lean=True), []),
     ]
     fp.realise([group for nmos, pmos in columns for group in [nmos, *pmos]])
 
@@ -66,26 +82,26 @@ def shifter_and_s8(fp, x, y):
 
     # substrate ties and the VSS rail under the nmos row
     end = max(group.box[2] for group in nmos_row)
-    fp.place(fp.tie("ptap1", end - x, 1.0, "VSS"), x, y)
-    fp.wire("VSS", "Metal3", x, y - 3.0, end, y + 0.84)
+    fp.place(fp.tie("ptap1", end - x, 1.0, vss), x, y)
+    fp.wire(vss, "Metal3", x, y - 3.0, end, y + 0.84)
     for group in nmos_row:
-        band = pin(group, "VSS")
+        band = pin(group, vss)
         if band.y0 == min(rect.y0 for rect in group.rects if rect.layer == "Metal3"):
-            fp.wire("VSS", "Metal3", band.x0, y + 0.5, band.x1, band.y0 + 0.1)
+            fp.wire(vss, "Metal3", band.x0, y + 0.5, band.x1, band.y0 + 0.1)
 
     # wells and their ties
     top = max(group.box[3] for groups in pmos_row for group in groups)
-    vdd = pmos_row[0][0]
-    vdd_tie = fp.place(fp.tie("ntap1", vdd.box[2] - vdd.box[0], 1.0, "VDD"), vdd.box[0], vdd.box[3] + 0.3)
-    fp.well("VDD", vdd.box[0], well_bottom, vdd.box[2], vdd_tie.box[3])
+    inverter = pmos_row[0][0]
+    vdd_tie = fp.place(fp.tie("ntap1", inverter.box[2] - inverter.box[0], 1.0, vdd), inverter.box[0], inverter.box[3] + 0.3)
+    fp.well(vdd, inverter.box[0], well_bottom, inverter.box[2], vdd_tie.box[3])
     vbst_left = pmos_row[1][0].box[0]
     vbst_right = max(group.box[2] for groups in pmos_row for group in groups)
-    vbst_tie = fp.place(fp.tie("ntap1", vbst_right - vbst_left, 1.0, "VBST"), vbst_left, top + 0.3)
-    fp.well("VBST", vbst_left, well_bottom, vbst_right, vbst_tie.box[3])
+    vbst_tie = fp.place(fp.tie("ntap1", vbst_right - vbst_left, 1.0, vbst), vbst_left, top + 0.3)
+    fp.well(vbst, vbst_left, well_bottom, vbst_right, vbst_tie.box[3])
     for groups in pmos_row:
         for group in groups:
             band = pin(group, group.bulk, -1)
-            tie_pin = vdd_tie if group.bulk == "VDD" else vbst_tie
+            tie_pin = vdd_tie if group.bulk == vdd else vbst_tie
             fp.wire(group.bulk, "Metal3", band.x0, band.y1 - 0.1, band.x1, tie_pin.box[1] + 0.5)
 
     # channel tracks, then risers
@@ -99,43 +115,43 @@ def shifter_and_s8(fp, x, y):
     p1a, p1b = slots(p[1][:1], 2), slots(p[1][1:], 2)
     s2, s3, s4, s5, s6 = (slots([n[i], p[i][0]], 2) for i in range(2, 7))
     s7 = slots([n[7]], 1)
-    run("INV", 0, s0[0], s1[0])
-    run("xhinv.in_b", 1, s0[1], s1[1])
-    run("xhinv.latch", 2, min(p1a[1], p1b[0]), s2[0])
-    run("xhinv.latch_b", 3, min(p1a[0], p1b[1]), s3[0])
-    run("xhinv.out_1", 0, s2[1], s4[0])
-    run("xhinv.outb_1", 1, s3[1], s5[0])
-    run("inv_hb", 2, s5[1], s6[0])
-    run("inv_h", 3, s4[1], s4[1])
-    run("gate_8", 0, s6[1], s7[0])
+    run(control, 0, s0[0], s1[0])
+    run(in_b, 1, s0[1], s1[1])
+    run(latch, 2, min(p1a[1], p1b[0]), s2[0])
+    run(latch_b, 3, min(p1a[0], p1b[1]), s3[0])
+    run(out_1, 0, s2[1], s4[0])
+    run(outb_1, 1, s3[1], s5[0])
+    run(outb, 2, s5[1], s6[0])
+    run(out, 3, s4[1], s4[1])
+    run(gate, 0, s6[1], s7[0])
 
-    fp.riser("INV", s0[0])
-    fp.riser("xhinv.in_b", s0[1])
-    fp.riser("INV", s1[0])
-    fp.riser("xhinv.in_b", s1[1])
-    fp.riser("VSS", s1[2], high=nmos_top)
-    fp.riser("xhinv.latch_b", p1a[0])
-    fp.riser("xhinv.latch", p1a[1])
-    fp.riser("xhinv.latch_b", p1b[1])
-    fp.riser("xhinv.latch", p1b[0])
-    for net_gate, net_out, (a, b) in (("xhinv.latch", "xhinv.out_1", s2), ("xhinv.latch_b", "xhinv.outb_1", s3),
-                                      ("xhinv.out_1", "inv_h", s4), ("xhinv.outb_1", "inv_hb", s5),
-                                      ("inv_hb", "gate_8", s6)):
+    fp.riser(control, s0[0])
+    fp.riser(in_b, s0[1])
+    fp.riser(control, s1[0])
+    fp.riser(in_b, s1[1])
+    fp.riser(vss, s1[2], high=nmos_top)
+    fp.riser(latch_b, p1a[0])
+    fp.riser(latch, p1a[1])
+    fp.riser(latch_b, p1b[1])
+    fp.riser(latch, p1b[0])
+    for net_gate, net_out, (a, b) in ((latch, out_1, s2), (latch_b, outb_1, s3),
+                                      (out_1, out, s4), (outb_1, outb, s5),
+                                      (outb, gate, s6)):
         fp.riser(net_gate, a)
         fp.riser(net_out, b)
-    fp.riser("gate_8", s7[0])
+    fp.riser(gate, s7[0])
 
     # S8's drain: a thin strap over its band for the flying node
     s8 = n[7]
-    band = pin(s8, "A1")
+    band = pin(s8, flying)
     middle = (band.y0 + band.y1) / 2
-    drain = fp.wire("A1", "Metal4", band.x0, middle - 0.3, band.x1, middle + 0.3)
+    drain = fp.wire(flying, "Metal4", band.x0, middle - 0.3, band.x1, middle + 0.3)
 
-    fp.label("INV", "Metal3", track["INV"].x0 + 0.2, channel[0])
-    fp.label("VDD", "Metal3", (vdd_tie.box[0] + vdd_tie.box[2]) / 2, (vdd_tie.box[1] + vdd_tie.box[3]) / 2)
-    fp.label("VBST", "Metal3", vbst_tie.box[0] + 1, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
-    fp.label("A1", "Metal4", (drain.x0 + drain.x1) / 2, (drain.y0 + drain.y1) / 2)
-    fp.label("VSS", "Metal3", x + 1, y - 1.5)
+    fp.label(control, "Metal3", track[control].x0 + 0.2, channel[0])
+    fp.label(vdd, "Metal3", (vdd_tie.box[0] + vdd_tie.box[2]) / 2, (vdd_tie.box[1] + vdd_tie.box[3]) / 2)
+    fp.label(vbst, "Metal3", vbst_tie.box[0] + 1, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
+    fp.label(flying, "Metal4", (drain.x0 + drain.x1) / 2, (drain.y0 + drain.y1) / 2)
+    fp.label(vss, "Metal3", x + 1, y - 1.5)
     return (x, y - 3.0, end, vbst_tie.box[3]), track
 
 
@@ -245,16 +261,6 @@ def isolated_nmos(fp, x, y):
     gate = pin(q, "QG")
     fp.label("QG", "Metal3", (gate.x0 + gate.x1) / 2, (gate.y0 + gate.y1) / 2)
     return placed
-
-
-def parts(fp, name):
-    """Helpers for one instance: its device names, and the net on a terminal of one of its devices."""
-    def part(local):
-        return f"{name}.{local}"
-
-    def net(local, terminal):
-        return fp.device(part(local)).terminals[terminal]
-    return part, net
 
 
 def s5_with_driver(fp, x, y, name="xs5"):
