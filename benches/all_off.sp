@@ -4,7 +4,6 @@
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
-.option method=gear trtol=20
 
 Vvin vin_source 0 pwl(0 0 50n {vdd})
 Rvin vin_source vin 0.2
@@ -20,7 +19,7 @@ Ren en_source en 1k
 Vtest test_source 0 pwl(0 {vdd_logic} 50n {vdd_logic} 2u {vdd_logic} 2.001u 0 4.5u 0 4.501u {vdd_logic})
 Rtest test_source test 1k
 
-X1 vin vdd 0 clk en test vgh vgl hamcap
+X1 vin vdd 0 clk en test vgh vgl vgh vgl hamcap
 
 Bload_gh vgh 0 I = {200u*load} * min(1, max(0, v(vgh))/0.3)
 Bload_gl 0 vgl I = {100u*load} * min(1, max(0, -v(vgl))/0.3)
@@ -28,7 +27,7 @@ Bload_gl 0 vgl I = {100u*load} * min(1, max(0, -v(vgl))/0.3)
 .save v(vgh) v(vgl) i(Vvin) i(Vvdd) v(x1.xcore.gate_4) v(x1.xcore.gate_5)
 .control
 set num_threads=1
-tran 0.1n 6u uic
+tran 0.2n 6u 0 1n uic
 * all-off from power-up
 meas tran vin_ua_powerup avg i(Vvin) from=1.5u to=2u
 meas tran vdd_ua_powerup avg i(Vvdd) from=1.5u to=2u

@@ -4,7 +4,6 @@
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
-.option method=gear trtol=20
 
 Vvin vin_source 0 pwl(0 0 50n {vdd})
 Rvin vin_source vin 0.2
@@ -19,7 +18,7 @@ Ren en_source en 1k
 Vtest test_source 0 0
 Rtest test_source test 1k
 
-X1 vin vdd 0 clk en test vgh vgl hamcap
+X1 vin vdd 0 clk en test vgh vgl vgh vgl hamcap
 
 Bload_gh vgh 0 I = {200u*load} * min(1, max(0, v(vgh))/0.3)
 Bload_gl 0 vgl I = {100u*load} * min(1, max(0, -v(vgl))/0.3)
@@ -27,7 +26,7 @@ Bload_gl 0 vgl I = {100u*load} * min(1, max(0, -v(vgl))/0.3)
 .save v(vgh) v(vgl) v(en)
 .control
 set num_threads=1
-tran 0.1n 9.3u uic
+tran 0.2n 9.3u 0 1n uic
 meas tran vgh_first avg v(vgh) from=2.3u to=3.3u
 meas tran vgl_first avg v(vgl) from=2.3u to=3.3u
 meas tran vgh_off find v(vgh) at=6.3u
