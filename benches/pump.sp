@@ -15,8 +15,9 @@
 
 * run length: the rails start within about 60 mV and settle with a time
 * constant near 0.4 us, then two windows of 0.4 us are measured
-.param stop_time=3.2u
+.param stop_time=3.2u tmax=1n
 Vstop stop_time 0 {stop_time}
+Vtmax tmax 0 {tmax}
 
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
@@ -78,7 +79,8 @@ end
 * bound recorded in the design notes.
 let stop = @vstop[dc]
 let start = stop - 0.81u
-tran 0.2n $&stop $&start 1n uic
+let largest = @vtmax[dc]
+tran 0.2n $&stop $&start $&largest uic
 rusage totaltime
 
 let stress_run = v(stress_node)

@@ -5,8 +5,9 @@
 * start. The run must end with both rails settled, or the measurement fails.
 
 .param vdd=1.0 vdd_logic=1.2 load=1
-.param stop_time=7u
+.param stop_time=7u tmax=1n
 Vstop stop_time 0 {stop_time}
+Vtmax tmax 0 {tmax}
 
 .include $ROOT/build/cells/phase_sequencer.sp
 .include $ROOT/cells/core.sp
@@ -50,7 +51,8 @@ set num_threads=1
 
 * same largest step as the pump deck
 let stop = @vstop[dc]
-tran 0.2n $&stop 0 1n uic
+let largest = @vtmax[dc]
+tran 0.2n $&stop 0 $&largest uic
 rusage totaltime
 
 * table for hamcap/measure.py
