@@ -1,56 +1,51 @@
 * Hamcap S6, a2 to b1 in both transfers
 
-* In step-up S6 closes like the other kicked switches. In inverse both
-* terminals fall to -VIN over a grounded well, which needs a gate near
-* -3 VIN that follows a2 down. A boost capacitor from a2 is charged to
-* 2 VIN during step-up (bottom plate grounded by the pmos SZ) and joined
-* to the gate in inverse by the isolated nmos SQ, so the gate stays 2 VIN
-* below a2 while a2 moves and never stands more than 2 VIN from it.
-.subckt switch_s6 A2 B1 W GATE CLOSE CLOSEB UPB_L INV_L VBST VSS NW wsw=300u ngsw=30 ck=2p cb=10p
+* Closed while UP_H or INV_H is high, on a 3.2 V floating supply from VG9
+* that is refreshed late in the inverse, with the well tied to VSS on
+* INVL_H. The well is tied to VIN, early in a charge phase that follows
+* an inverse and late in one that follows a step-up, while TIE6_HB is low.
+.subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p
 
-* kick drivers, VBST domain
-XKNP kick CLOSE VBST VBST sg13_hv_pmos w=40u l=0.45u ng=8
-XKNN kick CLOSE VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4
-* 16 um keeper-kick driver into 0.3 to 0.5 pF
-XKPP kick_b CLOSEB VBST VBST sg13_hv_pmos w=16u l=0.45u ng=4
-XKPN kick_b CLOSEB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+* transfer phase, VBST level
+XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=4u l=0.45u
+XNP2 trans_b INV_H nor_mid VBST sg13_hv_pmos w=4u l=0.45u
+XNN1 trans_b UP_H VSS VSS sg13_hv_nmos w=1u l=0.45u
+XNN2 trans_b INV_H VSS VSS sg13_hv_nmos w=1u l=0.45u
+XIP trans trans_b VBST VBST sg13_hv_pmos w=4u l=0.45u
+XIN trans trans_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 
-* kick capacitors
-XCK GATE kick cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
-XCKB keep_b kick_b cap_cmim w=14u l=14u
+* well, max(a2, b1) on sel, then max(sel, 0)
+* sel is a p+ node in the switch well, so it may go negative in the inverse
+XSA sel B1 A2 W sg13_hv_pmos w=16u l=0.5u ng=4
+XSB sel A2 B1 W sg13_hv_pmos w=16u l=0.5u ng=4
+XW sel VSS W well_select
+* In step-up a2 and b1 rise together and the cross-coupled pair sees no
+* difference, so this device lifts the well with a2 whenever a2 is above
+* a threshold. It is off in the inverse, where a2 is below the well. It
+* also carries the opening gate charge at the end of the step-up.
+XSG W VSS A2 W sg13_hv_pmos w=150u l=0.5u ng=15
 
-* keepers
-* keep_b stays where the opening kick left it, about 1.4 V below the well,
-* so XPK1 stays on while the well moves. 20 um carries the 1 mA that a 2 V
-* well edge of a few ns needs.
-XPK1 GATE keep_b W W sg13_hv_pmos w=20u l=0.5u ng=4
-* XPK2 turns XPK1 off as soon as the gate goes down, so the latch
-* regenerates even when keep_b starts below the well
-XPK2 keep_b GATE W W sg13_hv_pmos w=6u l=0.5u
+* well ties
+* The opening gate takes about 2.6 pC from the well. After the inverse it
+* comes from VSS through XTP, on while the driver reports an opening, and
+* XTG, whose enable falls slowly after INVL_H so that it covers the opening
+* but never the end of a step-up.
+XTE1 tie_b INVL_H VBST VBST sg13_hv_pmos w=1u l=0.45u
+XTE2 tie_b INVL_H VSS VSS sg13_hv_nmos w=1u l=0.45u
+XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=2u l=0.45u
+XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.3u l=4u
+XTP W open_b tie_mid W sg13_hv_pmos w=100u l=0.5u ng=10
+XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
+XTD W INVL_H VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
+* The well goes down to 0 in the inverse, so the VIN tie is a pmos in the
+* switch well with its gate at VBST while off
+XTV W TIE6_HB VIN W sg13_hv_pmos w=40u l=0.5u ng=8
 
-* boost capacitor, top plate on a2
-* cb is about four times the rest of the gate node, so the gate follows
-* about 80 % of the a2 swing
-XCB A2 boost cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
-XWB boost VSS cparasitic c={cb*0.006}
+XD W F GATE open_b trans trans_b REFRESH VG9 VSS float_driver_hv cb={cb} wref=4u ngref=1
 
-* boost ground, on in step-up (UPB_L at VNEG)
-* 10 um grounds the plate in a 45 ns step-up; the plate moves about 1 pC
-XSZ boost UPB_L VSS VSS sg13_hv_pmos w=10u l=0.5u ng=2
-
-* boost to gate, on in inverse (INV_L at VSS)
-* the p-well follows the lower of gate and boost plate
-* 20 um shares the boost plate with the gate within about 1 ns
-XSQ GATE INV_L boost sq_well sg13_hv_nmos w=20u l=0.6u ng=4
-* well selector devices carry only junction and displacement current
-XSW1 sq_well boost GATE sq_well sg13_hv_nmos w=2u l=0.6u
-XSW2 sq_well GATE boost sq_well sg13_hv_nmos w=2u l=0.6u
-XISO sq_well NW VSS isolbox w=20u l=12u
-
-* switch, 300 um: about 44 ohm in step-up and 73 ohm in inverse
+* 440 um: about 24 ohm in the inverse at ss_cold, terminals at -VIN
 XS A2 GATE B1 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
 
-* estimated wire loads
-XWG GATE VSS cparasitic c=30f
-XWK kick VSS cparasitic c={ck*0.02}
+XWW W VSS cparasitic c={wsw*3e-10}
+XWT trans VSS cparasitic c=10f
 .ends switch_s6
