@@ -1,7 +1,7 @@
 * Hamcap floating gate driver for the pmos switches whose well moves
 
-* Latch kicked through small capacitors from VBST-level edges. SET rising
-* closes it (IN to HIGH, INB to LOW), SETB rising opens it. HIGH and LOW are
+* Latch kicked through small capacitors from complementary VBST-level
+* edges. SET rising with SETB falling closes it (IN to HIGH, INB to LOW). HIGH and LOW are
 * the floating supply (a well W and its bootstrap node F, or VSS and a
 * negative rail).
 .subckt float_latch SET SETB IN INB HIGH LOW cc=30f cstore=0.4p
@@ -31,32 +31,38 @@ XLK IN HIGH LOW LOW sg13_hv_nmos w=0.3u l=40u
 * DC shifter from a pair swinging between HIGH and a level above LOW down to
 * HIGH and LOW. X follows A and XB follows AB. XB rises fast when A falls,
 * X rises fast when AB falls.
-.subckt float_shift A AB X XB HIGH LOW win=6u wload=0.3u lload=4u ck=0 cn=0
+.subckt float_shift A AB X XB HIGH LOW win=6u wload=0.3u lload=4u
 * 6 um inputs at about 1.5 V of drive win against 0.3/4 um loads at 3.2 V
 XP1 XB A HIGH HIGH sg13_hv_pmos w={win} l=0.5u
 XP2 X AB HIGH HIGH sg13_hv_pmos w={win} l=0.5u
 XN1 XB X LOW LOW sg13_hv_nmos w={wload} l={lload}
 XN2 X XB LOW LOW sg13_hv_nmos w={wload} l={lload}
-* optional speed-up capacitors, each output kicked by its own input
-.if (ck > 0)
-XK1 X A cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
-XK2 XB AB cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
-.endif
-* optional capacitors to LOW, against the input edges coupled into X and XB
-* through the input gates, which would lift them above HIGH
-.if (cn > 0)
-XC1 X LOW cap_cmim w={sqrt(cn/1.5e-3)} l={sqrt(cn/1.5e-3)}
-XC2 XB LOW cap_cmim w={sqrt(cn/1.5e-3)} l={sqrt(cn/1.5e-3)}
-.endif
 .ends float_shift
 
+* As float_shift, with each output kicked by its own input for speed
+.subckt float_shift_kick A AB X XB HIGH LOW win=6u wload=0.3u lload=4u ck=10f
+XP1 XB A HIGH HIGH sg13_hv_pmos w={win} l=0.5u
+XP2 X AB HIGH HIGH sg13_hv_pmos w={win} l=0.5u
+XN1 XB X LOW LOW sg13_hv_nmos w={wload} l={lload}
+XN2 X XB LOW LOW sg13_hv_nmos w={wload} l={lload}
+XK1 X A cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
+XK2 XB AB cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
+.ends float_shift_kick
+
 * Driver for a floating supply up to 2.4 V (S1 to S4). GATE is F while SET
-* is high and W otherwise. F is refreshed from RAIL while REFRESH is at VSS.
+* (VBST level) is high and W otherwise. F is refreshed from RAIL while REFRESH is at VSS.
 * OPEN_B falls to F from the opening edge of the latch until GATE is back
 * near W, for a tie that carries the opening gate charge.
-.subckt float_driver W F GATE OPEN_B SET SETB REFRESH RAIL VSS cb=10p wp=30u ngp=6 wn=12u ngn=2 wref=10u ngref=2 cc=30f
+.subckt float_driver W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=10p wp=30u ngp=6 wn=12u ngn=2 wref=10u ngref=2 cc=30f
 
-XL SET SETB in in_b W F float_latch cc={cc}
+* local kick pair, VBST level, so that both coupling capacitors move
+* within one inverter delay of each other
+XK1P kick_b SET VBST VBST sg13_hv_pmos w=2u l=0.45u
+XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
+XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
+XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+XL kick kick_b in in_b W F float_latch cc={cc}
 
 * buffer, tapered by about eight
 XAP a in W W sg13_hv_pmos w=0.6u l=0.5u
@@ -91,7 +97,7 @@ XWG GATE VSS cparasitic c=40f
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID two nmos
 * thresholds above F, and a DC shifter brings its state down to F.
-.subckt float_driver_hv W F GATE OPEN_B SET SETB REFRESH RAIL VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 cc=30f
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 cc=45f casc=1
 
 * MID, about 1.6 V above F
 * 0.4 uA from W; the capacitor to W carries MID through the well edges
@@ -100,10 +106,17 @@ XMD1 mid mid mid_d F sg13_hv_nmos w=1u l=0.6u
 XMD2 mid_d mid_d F F sg13_hv_nmos w=1u l=0.6u
 XMC W mid cap_cmim w=11.5u l=11.5u
 
-XL SET SETB in in_b W mid float_latch cc={cc}
+* local kick pair, VBST level, so that both coupling capacitors move
+* within one inverter delay of each other
+XK1P kick_b SET VBST VBST sg13_hv_pmos w=2u l=0.45u
+XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
+XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
+XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+XL kick kick_b in in_b W mid float_latch cc={cc}
 XISL mid W VSS isolbox w=10u l=8u
 
-XS in in_b x x_b W F float_shift win=3u lload=4u ck=11f
+XS in in_b x x_b W F float_shift_kick win=4u lload=4u ck=15f
 
 * two stages from the fast opening edge of the shifter
 XBP b x_b W W sg13_hv_pmos w=4u l=0.5u
@@ -124,13 +137,18 @@ XOBN OPEN_B opening F F sg13_hv_nmos w=8u l=0.6u ng=2
 
 XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 
-* refresh switch, cascoded. Before the first refresh F sits at W, which
-* reaches 2 VIN in step-up, more than 3.3 V above VG9. The cascode, gated
-* from VSS in its own p-well, keeps the rail-side device below 2.6 V.
+* refresh switch. If the supply is first refreshed in the inverse (S6),
+* F sits at W before that, and W reaches 2 VIN in step-up, more than
+* 3.3 V above VG9, so with CASC=1 a cascode gated from VSS in its own
+* p-well keeps the rail-side device below 2.6 V.
+.if (casc == 1)
 XRF ref_mid REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
-XISR RAIL VSS VSS isolbox w=8u l=8u
 XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wref} l=0.6u ng={ngref}
 XISC ref_mid VSS VSS isolbox w=8u l=8u
+.else
+XRF F REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
+.endif
+XISR RAIL VSS VSS isolbox w=8u l=8u
 
 XWF F VSS cparasitic c={0.006*cb+10f}
 XWG GATE VSS cparasitic c=40f

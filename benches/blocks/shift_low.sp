@@ -9,7 +9,7 @@ Vneg vneg_source 0 {vneg}
 Rneg vneg_source vneg 50
 Vin in_source 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n 40n 100n)
 Rin in_source in 100
-X1 in out outb vdd vneg 0 vdd shift_low
+X1 in out outb vdd vneg 0 shift_low
 XL1 out 0 cparasitic c=0.3p
 XL2 outb 0 cparasitic c=0.3p
 
