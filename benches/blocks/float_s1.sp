@@ -1,0 +1,162 @@
+* S1 on its floating driver, a1 to VIN, in a stand-in of the charge loop
+
+* b1 comes from a PWL source through 2 ohm (0, 2 VIN, 0, -VIN), C1 is the
+* 200 pF array and a1 has a load of 200 ohm to a PWL source at VGH in the
+* step-up (3 VIN - 0.4 V) and at VSS in the inverse, where it stands for
+* S7 and S8, so S1 carries a deficit at every charge phase. The rails are
+* not in this bench: VBST and VNDD are
+* sources through a resistor into their reservoirs. The phases are PWL
+* sources through a kit resistor with 1 ns edges at 10 MHz, enabled at
+* 400 ns.
+
+.param vin={vdd} vbst={vdd+vdd_logic}
+.param ten=400n
+
+* supplies
+Vvin vin_s 0 pwl(0 0 50n {vin})
+Rvin vin_s vin 0.2
+Vvdd vdd_s 0 pwl(0 0 50n {vdd_logic})
+Rvdd vdd_s vdd 0.5
+
+* rails through their source resistance into their reservoirs; the cell
+* has its own VBST source so that its charge can be told from the shifters'
+Vbst vbst_s 0 pwl(0 0 50n 0 250n {vbst})
+XRbst vbst_s vbst 0 rsil w=4u l=3u
+XCbst vbst 0 cap_cmim w=115.5u l=115.5u
+Vbstc vbstc_s 0 pwl(0 0 50n 0 250n {vbst})
+XRbstc vbstc_s vbstc 0 rsil w=4u l=3u
+XCbstc vbstc 0 cap_cmim w=81.6u l=81.6u
+Vndd vndd_s 0 pwl(0 0 50n 0 250n {-vdd_logic})
+XRndd vndd_s vndd 0 rsil w=2u l=6u
+XCndd 0 vndd cap_cmim w=81.6u l=81.6u
+Vnddc vnddc_s 0 pwl(0 0 50n 0 250n {-vdd_logic})
+XRnddc vnddc_s vnddc 0 rsil w=2u l=6u
+XCnddc 0 vnddc cap_cmim w=81.6u l=81.6u
+
+* phases, 200 ns pattern: charge, step-up, charge, inverse
+.param h={vdd_logic}
+Vchg chg_s 0 pwl(0 0 0.5n 0 1.5n {h} 4.5n {h} 46.5n {h} 47.5n 0 100.5n 0 101.5n {h} 146.5n {h} 147.5n 0 200.5n 0 201.5n {h} 204.5n {h} r=4.5n td={ten})
+Vlate late_s 0 pwl(0 0 4.5n 0 5.5n {h} 45.5n {h} 46.5n 0 104.5n 0 105.5n {h} 145.5n {h} 146.5n 0 204.5n 0 r=4.5n td={ten})
+Vinv inv_s 0 pwl(0 0 4.5n 0 150n 0 151n {h} 197n {h} 198n 0 204.5n 0 r=4.5n td={ten})
+XRchg chg_s chg 0 rppd w=1u l=4u
+XRlate late_s late 0 rppd w=1u l=4u
+XRinv inv_s inv 0 rppd w=1u l=4u
+
+* VBST copies and the refresh shifter into VNDD
+XHchg chg chg_h chg_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
+XHlate late late_h late_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
+XHinv inv inv_h inv_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
+XLndd late ref_ndd ref_nddb vdd vndd 0 shift_low
+
+* stand-in loop
+Vb1 b1_s 0 pwl(0 0 404.5n 0 453n 0 454n {2*vin} 503.5n {2*vin} 504.5n 0 553n 0 554n {-vin} 603.5n {-vin} 604.5n 0 r=404.5n)
+Va1t a1t_s 0 pwl(0 0 400n 0 404.5n {vin} 453n {vin} 454n {3*vin-0.4} 503.5n {3*vin-0.4} 504.5n {vin} 553n {vin} 554n 0 603.5n 0 604.5n {vin} r=404.5n)
+XRb1 b1_s b1 0 rsil w=20u l=6u
+XRa1t a1t_s a1 0 rppd w=4u l=3.2u
+XC1 a1 b1 0 cap_array
+XWa1 a1 0 cparasitic c=1p
+
+* switch under test
+XS1 a1 vin w1 g1 chg_h late_h inv_h ref_ndd vnddc vbstc 0 switch_float_iso wref=10u wtie=20u
+
+.control
+set num_threads=1
+option method=trap chgtol=1e-15
+tran 0.1n 1.2u 0 0.5n uic
+
+* last pattern from 1000 ns: charge after an inverse, step-up, charge
+* after a step-up, inverse
+
+* closed Vgs at the end of each charge phase, source at VIN
+let vgs = v(g1)-v(vin)
+meas tran s1_vgs_after_inv_v find vgs at=1045n
+meas tran s1_vgs_after_up_v find vgs at=1145n
+
+* bootstrap droop over a closing, before the tie and refresh
+let vb1 = v(w1)-v(xs1.f)
+meas tran vb_before_up find vb1 at=1100n
+meas tran vb_min_up min vb1 from=1100n to=1105n
+let s1_droop_after_up_v = vb_before_up-vb_min_up
+meas tran vb_before_inv find vb1 at=1000n
+meas tran vb_min_inv min vb1 from=1000n to=1005n
+let s1_droop_after_inv_v = vb_before_inv-vb_min_inv
+meas tran s1_vb_end_v find vb1 at=1145n
+
+* well against VIN at the end of each tie
+let wv = v(w1)-v(vin)
+meas tran s1_well_tie_v find wv at=1145n
+meas tran s1_well_tie_inv_v find wv at=1195n
+
+* well below either terminal at any time
+let wb = v(w1)-v(a1)
+meas tran wb_b1 min wb from=1000n to=1200n
+meas tran wb_0 min wv from=1000n to=1200n
+let s1_well_below_v = -((wb_b1 lt wb_0)*wb_b1 + (wb_b1 ge wb_0)*wb_0)
+
+* open gate against the well, from 5 ns after each opening
+let gw = abs(v(g1)-v(w1))
+meas tran og_up max gw from=1052n to=1100n
+meas tran og_inv max gw from=1152n to=1200n
+let s1_open_gate_v = (og_up gt og_inv)*og_up + (og_up le og_inv)*og_inv
+
+* every switch open while the phases are held low from power-up
+meas tran s1_idle_gate_v max gw from=300n to=400n
+
+* charge per closing from the cell's own VBST and VNDD (two closings
+* in the pattern)
+meas tran q_bst integ i(Vbstc) from=1000n to=1200n
+meas tran q_ndd integ i(Vnddc) from=1000n to=1200n
+let s1_vbst_closing_pc = -q_bst*0.5e12
+let s1_vndd_closing_pc = q_ndd*0.5e12
+
+* largest voltage between two terminals of every device
+define mx(a, b) (a + b + abs(a - b)) / 2
+define pairmax(d, g, s, b) vecmax(mx(mx(mx(abs(d - g), abs(d - s)), mx(abs(d - b), abs(g - s))), mx(abs(g - b), abs(s - b))))
+let stress_s1_v = 0
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(vin), v(a1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(a1), v(vin), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(a1), v(g1), v(vin), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.kick_b), v(chg_h), v(vbstc), v(vbstc)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.kick_b), v(chg_h), 0, 0))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.kick), v(xs1.xd.kick_b), v(vbstc), v(vbstc)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.kick), v(xs1.xd.kick_b), 0, 0))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.in), v(xs1.xd.in_b), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.in_b), v(xs1.xd.in), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.in_b), v(xs1.xd.in), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.in), v(xs1.xd.in_b), v(xs1.xd.xl.store), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.xl.store), v(xs1.xd.xl.open_b), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.xl.open_b), v(xs1.xd.in_b), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.xl.open_b), v(xs1.xd.in_b), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.in), v(w1), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.a), v(xs1.xd.in), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.a), v(xs1.xd.in), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.b), v(xs1.xd.a), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.b), v(xs1.xd.a), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(g1), v(xs1.xd.b), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(g1), v(xs1.xd.b), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.open_p), v(xs1.xd.in), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.opening), v(g1), v(xs1.xd.open_p), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.opening), v(xs1.xd.in), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.opening), v(g1), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.open_b), v(xs1.xd.opening), v(w1), v(w1)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.open_b), v(xs1.xd.opening), v(xs1.f), v(xs1.f)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.f), v(ref_ndd), v(vnddc), v(vnddc)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(late_h), v(vin), v(vin)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(inv_h), v(vin), v(vin)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(xs1.open_b), v(vin), v(w1)))
+let stress_shift_v = 0
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.in_b), v(late), 0, 0))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.in_b), v(late), v(vdd), v(vdd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.x_b), v(late), v(vdd), v(vdd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.x), v(xlndd.in_b), v(vdd), v(vdd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.x_b), v(xlndd.x), v(vndd), v(vndd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.x), v(xlndd.x_b), v(vndd), v(vndd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_ndd), v(xlndd.x_b), 0, 0))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_ndd), v(xlndd.x_b), v(vndd), v(vndd)))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), 0, 0))
+let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), v(vndd), v(vndd)))
+print s1_vgs_after_inv_v s1_vgs_after_up_v s1_droop_after_inv_v s1_droop_after_up_v s1_vb_end_v
+print s1_well_tie_v s1_well_tie_inv_v s1_well_below_v s1_open_gate_v s1_idle_gate_v
+print s1_vbst_closing_pc s1_vndd_closing_pc stress_s1_v stress_shift_v
+.endc
+.end
