@@ -41,7 +41,7 @@ XTD W INVL_H VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
 * switch well with its gate at VBST while off
 XTV W TIE6_HB VIN W sg13_hv_pmos w=40u l=0.5u ng=8
 
-XD W F GATE open_b trans trans_b REFRESH VG9 VSS float_driver_hv cb={cb} wref=4u ngref=1
+XD W F GATE open_b trans REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1
 
 * 440 um: about 24 ohm in the inverse at ss_cold, terminals at -VIN
 XS A2 GATE B1 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}

@@ -57,7 +57,7 @@ XC1 a1 b1 0 cap_array
 XWa1 a1 0 cparasitic c=1p
 
 * switch under test
-XS1 a1 vin w1 g1 chg_h late_h inv_h ref_ndd vnddc vbstc 0 switch_float_iso wref=10u wtie=20u
+XS1 a1 vin w1 g1 chg_h late_h inv_h ref_ndd vnddc vbstc 0 switch_float_iso
 
 .control
 set num_threads=1

@@ -60,7 +60,7 @@ XC1 a1 b1 0 cap_array
 XWa1 a1 0 cparasitic c=1p
 
 * switch under test
-XS3 b1 0 w3 g3 chg_h late_h inv_h ref_neg vnegc vbstc 0 switch_float wref=4u wtie=10u
+XS3 b1 0 w3 g3 chg_h late_h inv_h ref_neg vnegc vbstc 0 switch_float
 
 .control
 set num_threads=1
