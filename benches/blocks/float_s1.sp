@@ -72,6 +72,13 @@ let vgs = v(g1)-v(vin)
 meas tran s1_vgs_after_inv_v find vgs at=1045n
 meas tran s1_vgs_after_up_v find vgs at=1145n
 
+* shortfall of the closed Vgs from its rail's VB
+let vb_rail = v(vin)-v(vnddc)
+meas tran vb_rail_inv find vb_rail at=1045n
+meas tran vb_rail_up find vb_rail at=1145n
+let s1_vgs_short_after_inv_v = vb_rail_inv + s1_vgs_after_inv_v
+let s1_vgs_short_after_up_v = vb_rail_up + s1_vgs_after_up_v
+
 * bootstrap droop over a closing, before the tie and refresh
 let vb1 = v(w1)-v(xs1.f)
 meas tran vb_before_up find vb1 at=1100n
@@ -141,7 +148,11 @@ let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.xd.opening), v(g1), v(xs1.f), v(
 let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.open_b), v(xs1.xd.opening), v(w1), v(w1)))
 let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.open_b), v(xs1.xd.opening), v(xs1.f), v(xs1.f)))
 let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.f), v(ref_ndd), v(vnddc), v(vnddc)))
-let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(late_h), v(vin), v(vin)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.tie_b), v(late_h), v(vbstc), v(vbstc)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.tie_b), v(late_h), 0, 0))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.tie_on), v(xs1.tie_b), v(vbstc), v(vbstc)))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(xs1.tie_on), v(xs1.tie_b), 0, 0))
+let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(xs1.tie_on), v(vin), v(vin)))
 let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(inv_h), v(vin), v(vin)))
 let stress_s1_v = mx(stress_s1_v, pairmax(v(w1), v(xs1.open_b), v(vin), v(w1)))
 let stress_shift_v = 0
@@ -155,7 +166,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_ndd), v(xlndd.x_b), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_ndd), v(xlndd.x_b), v(vndd), v(vndd)))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), v(vndd), v(vndd)))
-print s1_vgs_after_inv_v s1_vgs_after_up_v s1_droop_after_inv_v s1_droop_after_up_v s1_vb_end_v
+print s1_vgs_after_inv_v s1_vgs_after_up_v s1_vgs_short_after_inv_v s1_vgs_short_after_up_v s1_droop_after_inv_v s1_droop_after_up_v s1_vb_end_v
 print s1_well_tie_v s1_well_tie_inv_v s1_well_below_v s1_open_gate_v s1_idle_gate_v
 print s1_vbst_closing_pc s1_vndd_closing_pc stress_s1_v stress_shift_v
 .endc

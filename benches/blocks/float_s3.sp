@@ -74,6 +74,13 @@ tran 0.1n 1.2u 0 0.5n uic
 meas tran s3_vgs_after_inv_v find v(g3) at=1045n
 meas tran s3_vgs_after_up_v find v(g3) at=1145n
 
+* shortfall of the closed Vgs from its rail's VB
+let vb_rail = -v(vnegc)
+meas tran vb_rail_inv find vb_rail at=1045n
+meas tran vb_rail_up find vb_rail at=1145n
+let s3_vgs_short_after_inv_v = vb_rail_inv + s3_vgs_after_inv_v
+let s3_vgs_short_after_up_v = vb_rail_up + s3_vgs_after_up_v
+
 * bootstrap droop over a closing, before the tie and refresh
 let vb3 = v(w3)-v(xs3.f)
 meas tran vb_before_up find vb3 at=1100n
@@ -142,7 +149,11 @@ let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.xd.opening), v(g3), v(xs3.f), v(
 let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.open_b), v(xs3.xd.opening), v(w3), v(w3)))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.open_b), v(xs3.xd.opening), v(xs3.f), v(xs3.f)))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.f), v(ref_neg), v(vnegc), v(vnegc)))
-let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(late_h), 0, 0))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_b), v(late_h), v(vbstc), v(vbstc)))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_b), v(late_h), 0, 0))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_on), v(xs3.tie_b), v(vbstc), v(vbstc)))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_on), v(xs3.tie_b), 0, 0))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(xs3.tie_on), 0, 0))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(inv_h), 0, 0))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(xs3.open_b), 0, v(w3)))
 let stress_shift_v = 0
@@ -164,8 +175,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_neg), v(xlneg.x_b), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_neg), v(xlneg.x_b), v(vneg), v(vneg)))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), v(vneg), v(vneg)))
-
-print s3_vgs_after_inv_v s3_vgs_after_up_v s3_droop_after_inv_v s3_droop_after_up_v s3_vb_end_v
+print s3_vgs_after_inv_v s3_vgs_after_up_v s3_vgs_short_after_inv_v s3_vgs_short_after_up_v s3_droop_after_inv_v s3_droop_after_up_v s3_vb_end_v
 print s3_well_tie_v s3_well_tie_inv_v s3_well_below_v s3_open_gate_v s3_idle_gate_v
 print s3_vbst_closing_pc s3_vneg_closing_pc stress_s3_v stress_shift_v
 .endc

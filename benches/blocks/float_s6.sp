@@ -66,7 +66,7 @@ XLndd late ref_ndd ref_nddb vdd vndd 0 shift_low
 XLneg ref_ndd ref_nddb ref_neg ref_negb vneg 0 shift_neg
 XIndd invl invl_n invl_nb vdd vndd 0 shift_low
 XIneg invl_n invl_nb invl_g invl_gb vneg 0 shift_neg
-XIg9 invl_g invl_gb ref_g9 ref_g9b vg9 0 shift_neg_kick
+XIg9 invl_g invl_gb ref_g9 ref_g9b vg9 0 shift_neg wp=12u
 
 * stand-in loop
 Va1 a1_s 0 pwl(0 0 400n 0 404.5n {vin} 453n {vin} 454n {3*vin-0.4} 503.5n {3*vin-0.4} 504.5n {vin} 553n {vin} 554n 0 603.5n 0 604.5n {vin} r=404.5n)
@@ -163,8 +163,7 @@ let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_mid), v(xs6.tie_on), 0, 0))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(invl_h), 0, 0))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(tie6_hb), v(vin), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.mid), v(xs6.f), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.mid), v(xs6.xd.mid), v(xs6.xd.mid_d), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.mid_d), v(xs6.xd.mid_d), v(xs6.f), v(xs6.f)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.mid), v(xs6.xd.mid), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.kick_b), v(xs6.trans), v(vbstc), v(vbstc)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.kick_b), v(xs6.trans), 0, 0))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.kick), v(xs6.xd.kick_b), v(vbstc), v(vbstc)))

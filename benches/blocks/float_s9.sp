@@ -53,7 +53,7 @@ XHlate late late_h late_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
 XHinv inv inv_h inv_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
 XJndd late invl ref9_n ref9_nb vdd vndd 0 shift_low2
 XJneg ref9_n ref9_nb ref9_g ref9_gb vneg 0 shift_neg
-XJg9 ref9_g ref9_gb ref_s9 ref_s9b vg9 0 shift_neg_kick
+XJg9 ref9_g ref9_gb ref_s9 ref_s9b vg9 0 shift_neg wp=12u
 
 * stand-in loop
 Vb2 b2_s 0 pwl(0 0 404.5n 0 453n 0 454n {vin} 503.5n {vin} 504.5n 0 553n 0 554n {-2*vin} 603.5n {-2*vin} 604.5n 0 r=404.5n)
@@ -117,12 +117,15 @@ define pairmax(d, g, s, b) vecmax(mx(mx(mx(abs(d - g), abs(d - s)), mx(abs(d - b
 let stress_s9_v = 0
 let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), 0, v(b2), v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), v(b2), 0, v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), v(late_h), 0, 0))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.tie_b), v(late_h), v(vbstc), v(vbstc)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.tie_b), v(late_h), 0, 0))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.tie_on), v(xs9.tie_b), v(vbstc), v(vbstc)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.tie_on), v(xs9.tie_b), 0, 0))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), v(xs9.tie_on), 0, 0))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), v(inv_h), 0, 0))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(w9), v(xs9.open_b), 0, v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.mid), v(xs9.f), v(w9), v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.mid), v(xs9.xd.mid), v(xs9.xd.mid_d), v(xs9.f)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.mid_d), v(xs9.xd.mid_d), v(xs9.f), v(xs9.f)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.mid), v(xs9.xd.mid), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.kick_b), v(inv_h), v(vbstc), v(vbstc)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.kick_b), v(inv_h), 0, 0))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.kick), v(xs9.xd.kick_b), v(vbstc), v(vbstc)))

@@ -1,0 +1,62 @@
+* Hamcap floating gate driver for the 3.2 V supplies of S6 and S9
+
+* Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
+* a latch across 3.2 V, so the latch sits on W and a node MID an nmos
+* threshold above F, and a DC shifter brings its state down to F.
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 wcas=6u ngcas=2 cc=90f
+
+* MID, one nmos threshold above F, so that the latch still spans more
+* than a volt after the bootstrap capacitor has given up two closings
+* 0.4 uA from W; the capacitor to W carries MID through the well edges
+XMB mid F W W sg13_hv_pmos w=0.3u l=20u
+XMD mid mid F F sg13_hv_nmos w=1u l=0.6u
+XMC W mid cap_cmim w=11.5u l=11.5u
+
+* local kick pair, VBST level, so that both coupling capacitors move
+* within one inverter delay of each other
+XK1P kick_b SET VBST VBST sg13_hv_pmos w=2u l=0.45u
+XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
+XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
+XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+XL kick kick_b in in_b W mid float_latch cc={cc}
+XISL mid W VSS isolbox w=10u l=8u
+
+XS in in_b x x_b W F float_shift_kick win=4u lload=4u ck=15f
+
+* two stages from the fast opening edge of the shifter
+XBP b x_b W W sg13_hv_pmos w=4u l=0.5u
+XBN b x_b F F sg13_hv_nmos w=2u l=0.6u
+XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
+XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
+XISO F W VSS isolbox w=24u l=14u
+
+* opening detector, as in float_driver but from the latch node IN, which
+* sits at MID while open, so the pull-down on B is kept weak
+XOP1 open_p in W W sg13_hv_pmos w=8u l=0.5u
+XOP2 opening GATE open_p W sg13_hv_pmos w=8u l=0.5u
+* open_p floats once IN rises, and the edge coupled through XOP1 would
+* lift it a diode above W, 3.5 V from OPENING
+XCOP open_p W cap_cmim w=2.6u l=2.6u
+XON1 opening b F F sg13_hv_nmos w=0.3u l=6u
+XON2 opening GATE F F sg13_hv_nmos w=1u l=0.6u
+* drives about 0.3 pF of tie gate within half a nanosecond
+XOBP OPEN_B opening W W sg13_hv_pmos w=4u l=0.5u
+XOBN OPEN_B opening F F sg13_hv_nmos w=8u l=0.6u ng=2
+
+XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
+
+* refresh switch, cascoded. Until the first refresh F sits at W, which is
+* above VSS (S6 reaches 2 VIN in step-up if its first refresh comes in an
+* inverse), so a single device would see more than 3.3 V from VG9. The
+* cascode, gated from VSS in its own p-well, keeps the rail-side device
+* below 2.6 V. In saturation it also limits the current of the first
+* refresh after power-up, which the well tie must carry.
+XRF ref_mid REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
+XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wcas} l=0.6u ng={ngcas}
+XISC ref_mid VSS VSS isolbox w=8u l=8u
+XISR RAIL VSS VSS isolbox w=8u l=8u
+
+XWF F VSS cparasitic c={0.006*cb+10f}
+XWG GATE VSS cparasitic c=40f
+.ends float_driver_hv
