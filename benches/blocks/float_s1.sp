@@ -61,7 +61,7 @@ XS1 a1 vin w1 g1 chg_h late_h inv_h ref_ndd vnddc vbstc 0 switch_float_iso
 
 .control
 set num_threads=1
-option method=trap chgtol=1e-15
+option method=trap chgtol=1e-15 trtol=7
 tran 0.1n 1.2u 0 0.5n uic
 
 * last pattern from 1000 ns: charge after an inverse, step-up, charge
@@ -105,6 +105,10 @@ let gw = abs(v(g1)-v(w1))
 meas tran og_up max gw from=1052n to=1100n
 meas tran og_inv max gw from=1152n to=1200n
 let s1_open_gate_v = (og_up gt og_inv)*og_up + (og_up le og_inv)*og_inv
+
+* opening time after the charge phase ends (chg at half swing, 1147 ns)
+meas tran t_open when gw=0.1 fall=1 from=1147n
+let s1_open_ns = (t_open-1147e-9)*1e9
 
 * every switch open while the phases are held low from power-up
 meas tran s1_idle_gate_v max gw from=300n to=400n
@@ -168,6 +172,6 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_nddb), v(xlndd.x), v(vndd), v(vndd)))
 print s1_vgs_after_inv_v s1_vgs_after_up_v s1_vgs_short_after_inv_v s1_vgs_short_after_up_v s1_droop_after_inv_v s1_droop_after_up_v s1_vb_end_v
 print s1_well_tie_v s1_well_tie_inv_v s1_well_below_v s1_open_gate_v s1_idle_gate_v
-print s1_vbst_closing_pc s1_vndd_closing_pc stress_s1_v stress_shift_v
+print s1_open_ns s1_vbst_closing_pc s1_vndd_closing_pc stress_s1_v stress_shift_v
 .endc
 .end

@@ -64,7 +64,7 @@ XS3 b1 0 w3 g3 chg_h late_h inv_h ref_neg vnegc vbstc 0 switch_float
 
 .control
 set num_threads=1
-option method=trap chgtol=1e-15
+option method=trap chgtol=1e-15 trtol=7
 tran 0.1n 1.2u 0 0.5n uic
 
 * last pattern from 1000 ns: charge after an inverse, step-up, charge
@@ -106,6 +106,10 @@ let gw = abs(v(g3)-v(w3))
 meas tran og_up max gw from=1052n to=1100n
 meas tran og_inv max gw from=1152n to=1200n
 let s3_open_gate_v = (og_up gt og_inv)*og_up + (og_up le og_inv)*og_inv
+
+* opening time after the charge phase ends (chg at half swing, 1147 ns)
+meas tran t_open when gw=0.1 fall=1 from=1147n
+let s3_open_ns = (t_open-1147e-9)*1e9
 
 * every switch open while the phases are held low from power-up
 meas tran s3_idle_gate_v max gw from=300n to=400n
@@ -177,6 +181,6 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), v(vneg), v(vneg)))
 print s3_vgs_after_inv_v s3_vgs_after_up_v s3_vgs_short_after_inv_v s3_vgs_short_after_up_v s3_droop_after_inv_v s3_droop_after_up_v s3_vb_end_v
 print s3_well_tie_v s3_well_tie_inv_v s3_well_below_v s3_open_gate_v s3_idle_gate_v
-print s3_vbst_closing_pc s3_vneg_closing_pc stress_s3_v stress_shift_v
+print s3_open_ns s3_vbst_closing_pc s3_vneg_closing_pc stress_s3_v stress_shift_v
 .endc
 .end

@@ -85,7 +85,7 @@ XS6 a2 b1 w6 g6 up_h inv_h invl_h tie6_hb ref_g9 vg9c vin vbstc 0 switch_s6
 
 .control
 set num_threads=1
-option method=trap chgtol=1e-15
+option method=trap chgtol=1e-15 trtol=7
 tran 0.1n 1.2u 0 0.5n uic
 
 * last pattern from 1000 ns: charge after an inverse, step-up, charge

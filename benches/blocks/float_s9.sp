@@ -68,7 +68,7 @@ XS9 b2 vgl w9 g9 inv_h late_h ref_s9 vg9c vbstc 0 switch_s9
 
 .control
 set num_threads=1
-option method=trap chgtol=1e-15
+option method=trap chgtol=1e-15 trtol=7
 tran 0.1n 1.2u 0 0.5n uic
 
 * last pattern from 1000 ns: charge, step-up, charge, inverse
