@@ -36,7 +36,7 @@ XISO F W VSS isolbox w=24u l=14u
 XOP1 open_p in W W sg13_hv_pmos w=8u l=0.5u
 XOP2 opening GATE open_p W sg13_hv_pmos w=8u l=0.5u
 * open_p floats once IN rises, and the edge coupled through XOP1 would
-* lift it a diode above W, 3.5 V from OPENING
+* lift it a diode above W, more than 3.3 V from OPENING
 XCOP open_p W cap_cmim w=2.6u l=2.6u
 XON1 opening b F F sg13_hv_nmos w=0.3u l=6u
 XON2 opening GATE F F sg13_hv_nmos w=1u l=0.6u

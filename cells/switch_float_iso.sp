@@ -13,7 +13,7 @@ XD W F GATE open_b SET REFRESH RAIL VBST VSS float_driver cb={cb} wref={wref} ng
 * ties, late in the charge and through the inverse
 * In the inverse the other plate pulls T1 down by VIN within a nanosecond,
 * and the drain junction of the switch would drag the well below T2.
-* The late tie lets go about 2 ns after TIE falls, after the refresh,
+* The late tie lets go a few ns after TIE falls, after the refresh,
 * whose chain into the rail is slower than TIE.
 XTE1 tie_b TIE VBST VBST sg13_hv_pmos w=1u l=0.45u
 XTE2 tie_b TIE VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -9,8 +9,9 @@
 XW B2 VSS W well_select
 * ties to VSS, late in the charge and through the inverse, where the
 * refresh pulls on the well through the bootstrap capacitor. The late tie
-* lets go about 2 ns after LATE_H falls, after the refresh, whose chain
-* into VG9 is slower than LATE_H.
+* lets go a few ns after LATE_H falls, after the refresh, whose chain
+* into VG9 is slower than LATE_H. A tie that let go first left the first
+* refresh pulling the well below VSS.
 XTE1 tie_b LATE_H VBST VBST sg13_hv_pmos w=1u l=0.45u
 XTE2 tie_b LATE_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=4u l=0.45u
@@ -21,11 +22,9 @@ XTI W INV_H VSS VSS sg13_hv_nmos w=20u l=0.6u ng=4
 * opening gate charge comes from VSS through this pmos
 XTO W open_b VSS W sg13_hv_pmos w=60u l=0.5u ng=6
 
-* 8 um refresh and 3 um cascode, about 0.55 kohm. The cascode holds the
-* first refresh after power-up to about 1 mA, which XT carries with the
-* well within 0.1 V of VSS.
-* A larger bootstrap capacitor than 10 pF makes the first refresh after
-* power-up pull the well below VSS through the tie.
+* 8 um refresh with a narrow cascode, which limits the current of the
+* first refresh after power-up to what XT can carry. With 30 pF of
+* bootstrap capacitor that first refresh pulled the well below VSS.
 XD W F GATE open_b INV_H REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1
 
 * 270 um: 200 ohm at ss_cold with the gate at -3.1 V and VGL at -1.55 V
