@@ -29,6 +29,7 @@ cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
   echo ".lib $(BLOCK_MODELS)/cornerRES.lib res_$$2"; \
   echo ".lib $(BLOCK_MODELS)/cornerCAP.lib cap_$$3"; \
   echo ".lib $(BLOCK_MODELS)/cornerDIO.lib dio_tt"; \
+  echo ".lib $(BLOCK_MODELS)/cornerHBT.lib hbt_$$2"; \
   echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
   for cell in $(BLOCK_CELLS); do echo ".include $(CURDIR)/$$cell"; done; \
   echo ".temp $$4"; \
