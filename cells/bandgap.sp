@@ -39,21 +39,30 @@ XRCB supply load_b VSS rhigh w=1u l=441u
 XKA load_a supply coll_a VSS sg13_hv_nmos w=16u l=1u ng=2
 XKB load_b supply coll_b VSS sg13_hv_nmos w=2u l=1u
 
-* amplifier: nmos pair on the loads, pmos mirror, pmos output stage
-XAN1 amp_d load_b amp_s VSS sg13_hv_nmos w=8u l=2u ng=2
-XAN2 amp_o load_a amp_s VSS sg13_hv_nmos w=8u l=2u ng=2
+* amplifier: nmos pair on the loads, pmos mirror, nmos follower output
+* VREF comes from a thin-oxide follower in its own p-well, whose drain
+* current hardly depends on VBST, and the amplifier output is held by a
+* capacitor to ground. The pair is degenerated so that it slews four times
+* faster for the same bandwidth.
+XAN1 amp_d load_a deg_a VSS sg13_hv_nmos w=8u l=2u ng=2
+XAN2 amp_o load_b deg_b VSS sg13_hv_nmos w=8u l=2u ng=2
+XRDA deg_a amp_s VSS rhigh w=1u l=75u
+XRDB deg_b amp_s VSS rhigh w=1u l=75u
 XAP1 amp_d amp_d supply supply sg13_hv_pmos w=4u l=4u
 XAP2 amp_o amp_d supply supply sg13_hv_pmos w=4u l=4u
 XAT amp_s VSS VSS rhigh w=1u l=185u
-XDRV VREF amp_o supply supply sg13_hv_pmos w=4u l=1u
+XFOL supply amp_o VREF VREF sg13_lv_nmos w=4u l=0.5u
+XFISO VREF supply VSS isolbox w=6u l=6u
 XRPD VREF VSS VSS rhigh w=1u l=220u
-XCC VREF amp_o cap_cmim w=60u l=60u
+XCC amp_o VSS cap_cmim w=15u l=15u
 
-* start-up: while VREF is below about 0.6 V, sense is high and a follower
-* lifts VREF until the npn conduct
+* start-up: while VREF is below about 0.6 V, sense is high and lifts the
+* follower gate until the npn conduct
 XSP sense VSS supply supply sg13_hv_pmos w=0.5u l=20u
 XSN sense VREF VSS VSS sg13_hv_nmos w=1u l=1u
-XSK supply sense VREF VSS sg13_hv_nmos w=1u l=1u
+XSIN sense_b sense VSS VSS sg13_hv_nmos w=0.5u l=1u
+XSIP sense_b sense supply supply sg13_hv_pmos w=0.5u l=1u
+XSK amp_o sense_b supply supply sg13_hv_pmos w=1u l=1u
 
 * supply filter against the VBST ripple
 XRF VBST supply VSS rppd w=0.5u l=10u
