@@ -31,29 +31,29 @@ XRDIV vref vss vss rhigh w=0.5u l=380u
 
 .control
 set num_threads=1
-tran 0.1n 2u uic
+tran 0.2n 3u 0 1n uic
 
 * settled level over the last five periods, and its drift from the five before
-meas tran level avg v(vref) from=1.5u to=2u
-meas tran level_before avg v(vref) from=1u to=1.5u
-meas tran top max v(vref) from=1.5u to=2u
-meas tran bottom min v(vref) from=1.5u to=2u
+meas tran level avg v(vref) from=2.5u to=3u
+meas tran level_before avg v(vref) from=2u to=2.5u
+meas tran top max v(vref) from=2.5u to=3u
+meas tran bottom min v(vref) from=2.5u to=3u
 let target = 0.95 * level
 meas tran start when v(vref)=$&target cross=last
 let target_fine = 0.99 * level
 meas tran start_fine when v(vref)=$&target_fine cross=last
 meas tran overshoot max v(vref)
-meas tran vbst_level avg v(vbst) from=1.5u to=2u
+meas tran vbst_level avg v(vbst) from=2.5u to=3u
 
 * power from VBST
 let bandgap_power = i(Vsense) * v(vbst)
-meas tran bandgap_power_avg avg bandgap_power from=1.5u to=2u
+meas tran bandgap_power_avg avg bandgap_power from=2.5u to=3u
 
 * largest Vce of the npn
 let vce_a = v(xdut.coll_a) - v(xdut.emit)
 let vce_b = v(xdut.coll_b) - v(xdut.emit_b)
-meas tran vce_a_max max vce_a from=1u to=2u
-meas tran vce_b_max max vce_b from=1u to=2u
+meas tran vce_a_max max vce_a from=0.5u to=3u
+meas tran vce_b_max max vce_b from=0.5u to=3u
 let vce_max = vce_a_max
 if vce_b_max > vce_max
   let vce_max = vce_b_max
@@ -61,10 +61,11 @@ end
 
 * largest voltage between two terminals of any transistor of the bandgap
 * terminals of every transistor in bandgap, drain gate source body
-set devices = ( xka xdut.load_a xdut.supply xdut.coll_a vss xkb xdut.load_b xdut.supply xdut.coll_b vss xan1 xdut.amp_d xdut.load_b xdut.amp_s vss )
-set devices = ( $devices xan2 xdut.amp_o xdut.load_a xdut.amp_s vss xap1 xdut.amp_d xdut.amp_d xdut.supply xdut.supply xap2 xdut.amp_o xdut.amp_d xdut.supply xdut.supply )
-set devices = ( $devices xdrv vref xdut.amp_o xdut.supply xdut.supply xsp xdut.sense vss xdut.supply xdut.supply xsn xdut.sense vref vss vss )
-set devices = ( $devices xsk xdut.supply xdut.sense vref vss )
+set devices = ( xma1 xdut.coll_a xdut.coll_a xdut.supply xdut.supply xma2 xdut.coll_a xdut.coll_a xdut.supply xdut.supply )
+set devices = ( $devices xma3 xdut.coll_a xdut.coll_a xdut.supply xdut.supply xma4 xdut.coll_a xdut.coll_a xdut.supply xdut.supply )
+set devices = ( $devices xmb xdut.coll_b xdut.coll_a xdut.supply xdut.supply xout vref xdut.coll_b xdut.supply xdut.supply )
+set devices = ( $devices xsp xdut.sense vss xdut.supply xdut.supply xsn xdut.sense vref vss vss )
+set devices = ( $devices xsin xdut.sense_b xdut.sense vss vss xsip xdut.sense_b xdut.sense xdut.supply xdut.supply xsk vref xdut.sense_b xdut.supply xdut.supply )
 let stress = 0
 let index = 1
 while index < $#devices
