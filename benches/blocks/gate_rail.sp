@@ -1,0 +1,180 @@
+* VG9 rail: regulated level, ripple, start-up, load step, power and stress
+
+.param vdd=1.0 vdd_logic=1.2
+.option method=gear
+
+* supplies ramp from zero in 50 ns; the phase generator has a VDD source of
+* its own, and VG9 draws VDD through a sense source
+Vvin vin_source 0 pwl(0 0 50n {vdd})
+Rvin vin_source vin 0.2
+Vvdd vdd_source 0 pwl(0 0 50n {vdd_logic})
+Rvdd vdd_source vdd 0.5
+Vlogic logic_source 0 pwl(0 0 50n {vdd_logic})
+Rlogic logic_source logic 0.5
+Vvss vss 0 0
+
+* 10 MHz clock through 50 ohm with 1 ns edges
+Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
+Rclk clk_source clk 50
+XPHASE clk pc pcl pt logic vss phase_gen
+
+* the real VBST rail with 120 uA of its other loads as a kit resistor, and the
+* real bandgap
+XBOOST pc vin vdd vbst vss boost_rail
+XRBST vbst vss vss rppd w=0.5u l=32u
+XBANDGAP vbst vref vss bandgap
+
+* VG9 draws VBST and VDD through sense sources
+Vsense_bst vbst vbst_in 0
+Vsense_vdd vdd vdd_in 0
+XDUT pc pt vdd_in vbst_in vref vg9 vss gate_rail
+
+* the load hangs on vg9_load, so that its current is measured
+Vload vg9_load vg9 0
+
+* load emulator, about 20 uA at tt
+* At the rise of PT a kit capacitor kicks the gate of an isolated nmos,
+* which empties 0.5 pF into VG9 (about 1.8 pC); a kit resistor brings the
+* capacitor back to ground, and 3 uA flow DC.
+XKISO vg9_load vss vss isolbox w=20u l=10u
+Vkick kick_source 0 pulse(0 {vdd_logic} 100n 1n 1n 10n 200n)
+Rkick kick_source kick_drive 50
+XKC kick_drive kick cap_cmim w=20u l=20u
+XKR kick vg9_load vss rhigh w=0.5u l=10u
+XKN sink kick vg9_load vg9_load sg13_hv_nmos w=20u l=0.6u ng=4
+XKL sink vss cap_cmim w=29u l=29u
+XKS sink vss vss rppd w=0.5u l=96u
+XRDC vg9_load vss vss rhigh w=0.5u l=390u
+
+* load step at 7 us: a further 10 uA through a switched kit resistor
+Vstep step_source 0 pwl(0 -3.3 7u -3.3 7.001u -1.3)
+Rstep step_source step_gate 1k
+XSTEP step_node step_gate vg9_load vg9_load sg13_hv_nmos w=2u l=0.6u
+XRSTEP vss step_node vss rhigh w=0.5u l=118u
+
+.control
+set num_threads=1
+tran 0.2n 9u 0 1n uic
+
+* settled level before the step over four load periods, and its drift from the four before
+meas tran level avg v(vg9) from=6.2u to=7u
+meas tran level_before avg v(vg9) from=5.4u to=6.2u
+meas tran top max v(vg9) from=6.2u to=7u
+meas tran bottom min v(vg9) from=6.2u to=7u
+let target = level + 0.05
+meas tran start when v(vg9)=$&target fall=1
+meas tran vref_level avg v(vref) from=6.2u to=7u
+let vref_target = 0.99 * vref_level
+meas tran vref_start when v(vref)=$&vref_target cross=last
+meas tran vbst_level avg v(vbst) from=6.2u to=7u
+meas tran drive_level avg v(xdut.drive) from=6.2u to=7u
+
+* after the load step
+meas tran level_step avg v(vg9) from=8.2u to=9u
+meas tran step_peak max v(vg9) from=7u to=9u
+meas tran step_top max v(vg9) from=8.2u to=9u
+meas tran step_bottom min v(vg9) from=8.2u to=9u
+let band_high = level_step + 0.01
+let band_low = level_step - 0.01
+meas tran leave_high when v(vg9)=$&band_high cross=last
+meas tran leave_low when v(vg9)=$&band_low cross=last
+let recovery = leave_high
+if leave_low > recovery
+  let recovery = leave_low
+end
+
+* power from each supply, into the load, and the mismatch of the lowest node
+let vbst_power = i(Vsense_bst) * v(vbst)
+let vdd_power = i(Vsense_vdd) * v(vdd)
+meas tran vbst_power_avg avg vbst_power from=6.2u to=7u
+meas tran vdd_power_avg avg vdd_power from=6.2u to=7u
+meas tran load_current avg i(Vload) from=6.2u to=7u
+meas tran load_step_current avg i(Vload) from=8.2u to=9u
+meas tran lowest min v(xdut.fly_3)
+
+* largest voltage between two terminals of any transistor of the rail
+* terminals of every transistor in gate_rail, drain gate source body
+set devices = ( xgn1 xdut.gate_n pc xdut.gate_s vss xgn2 xdut.gate_s xdut.fire vss vss xgp1 xdut.gate_n pc vdd_in vdd_in )
+set devices = ( $devices xgp2 xdut.gate_n xdut.fire vdd_in vdd_in xgin xdut.clock xdut.gate_n vss vss xgip xdut.clock xdut.gate_n vdd_in vdd_in )
+set devices = ( $devices xsn1 xdut.shift_b xdut.clock vss vss xsn2 xdut.shift xdut.gate_n vss vss xsp1 xdut.shift_b xdut.shift vbst_in vbst_in )
+set devices = ( $devices xsp2 xdut.shift xdut.shift_b vbst_in vbst_in xd1n1 xdut.drive_1 xdut.shift_b vss vss xd1p1 xdut.drive_1 xdut.shift_b vbst_in vbst_in )
+set devices = ( $devices xd1n2 xdut.plate_1 xdut.drive_1 vss vss xd1p2 xdut.plate_1 xdut.drive_1 vbst_in vbst_in xd2n1 xdut.drive_2 xdut.shift vss vss )
+set devices = ( $devices xd2p1 xdut.drive_2 xdut.shift vbst_in vbst_in xd2n2 xdut.plate_2 xdut.drive_2 vss vss xd2p2 xdut.plate_2 xdut.drive_2 vbst_in vbst_in )
+set devices = ( $devices xa1 xdut.fly_1 xdut.fly_2 vss vss xa2 xdut.fly_2 xdut.fly_1 vss vss xa3 xdut.fly_1 xdut.fly_2 xdut.mid xdut.mid )
+set devices = ( $devices xa4 xdut.fly_2 xdut.fly_1 xdut.mid xdut.mid xx1 xdut.gate_1 xdut.fly_2 xdut.gate_top vss xx2 xdut.gate_2 xdut.fly_1 xdut.gate_top vss )
+set devices = ( $devices xgf vss xdut.gate_bias xdut.gate_top xdut.gate_top xx3 xdut.gate_1 xdut.gate_2 vg9 vg9 xx4 xdut.gate_2 xdut.gate_1 vg9 vg9 xk1 xdut.clamp_1 xdut.fly_4 xdut.fly_3 vg9 )
+set devices = ( $devices xk2 xdut.clamp_2 xdut.fly_3 xdut.fly_4 vg9 xkc1 xdut.gate_1 xdut.mid xdut.clamp_1 vg9 xkc2 xdut.gate_2 xdut.mid xdut.clamp_2 vg9 xdl1n xdut.delay_1 xdut.shift_b vss vss xdl1p xdut.delay_1 xdut.shift_b vbst_in vbst_in )
+set devices = ( $devices xdl2n xdut.delay_2 xdut.shift vss vss xdl2p xdut.delay_2 xdut.shift vbst_in vbst_in xdl3n xdut.delay_3 xdut.delay_1 vss vss )
+set devices = ( $devices xdl3p xdut.delay_3 xdut.delay_1 vbst_in vbst_in xdl4n xdut.delay_4 xdut.delay_2 vss vss xdl4p xdut.delay_4 xdut.delay_2 vbst_in vbst_in )
+set devices = ( $devices xdl5n xdut.delay_5 xdut.delay_3 vss vss xdl5p xdut.delay_5 xdut.delay_3 vbst_in vbst_in xdl6n xdut.delay_6 xdut.delay_4 vss vss )
+set devices = ( $devices xdl6p xdut.delay_6 xdut.delay_4 vbst_in vbst_in xq1n xdut.plate_3 xdut.delay_5 vss vss xq1p xdut.plate_3 xdut.delay_5 xdut.drive xdut.drive )
+set devices = ( $devices xq2n xdut.plate_4 xdut.delay_6 vss vss xq2p xdut.plate_4 xdut.delay_6 xdut.drive xdut.drive xb1 xdut.mid xdut.gate_1 xdut.fly_3 vg9 )
+set devices = ( $devices xb2 xdut.mid xdut.gate_2 xdut.fly_4 vg9 xb3 xdut.fly_3 xdut.fly_4 vg9 vg9 xb4 xdut.fly_4 xdut.fly_3 vg9 vg9 )
+set devices = ( $devices xd1 vbst_in xdut.sum_tap xdut.ldo_s vss xd2 xdut.ldo_o vref xdut.ldo_s vss xpr xdut.drive xdut.ldo_o vbst_in vbst_in )
+set devices = ( $devices xq1 xdut.guard_d xdut.tap xdut.guard_s xdut.guard_s xq2 xdut.guard_o vss xdut.guard_s xdut.guard_s xq3 xdut.guard_d xdut.guard_d vss vss )
+set devices = ( $devices xq4 xdut.guard_o xdut.guard_d vss vss xq5 xdut.guard_n xdut.guard_o vss vss xq6 xdut.guard_n vss vdd_in vdd_in )
+set devices = ( $devices xq7 xdut.want xdut.guard_n vss vss xq8 xdut.want xdut.guard_n vdd_in vdd_in xti xdut.pt_b pt vss vss )
+set devices = ( $devices xtip xdut.pt_b pt vdd_in vdd_in xtn xdut.want pt xdut.hold vss xtp xdut.want xdut.pt_b xdut.hold vdd_in )
+set devices = ( $devices xl1n xdut.fire_b xdut.hold vss vss xl1p xdut.fire_b xdut.hold vdd_in vdd_in xl2n xdut.fire xdut.fire_b vss vss )
+set devices = ( $devices xl2p xdut.fire xdut.fire_b vdd_in vdd_in xl3n xdut.hold xdut.fire_b vss vss xl3p xdut.hold xdut.fire_b vdd_in vdd_in )
+let stress = 0
+let index = 1
+while index < $#devices
+  set device = $devices[$&index]
+  let next = index + 1
+  set drain = $devices[$&next]
+  let next = index + 2
+  set gate = $devices[$&next]
+  let next = index + 3
+  set source = $devices[$&next]
+  let next = index + 4
+  set body = $devices[$&next]
+  let high = max(max(v($drain), v($gate)), max(v($source), v($body)))
+  let low = min(min(v($drain), v($gate)), min(v($source), v($body)))
+  let spread = vecmax(high - low)
+  if spread > stress
+    let stress = spread
+    set worst = $device
+  end
+  let index = index + 5
+end
+
+* results
+let error_mv = (level + 3.2) * 1e3
+let ripple_mv = (top - bottom) * 1e3
+let drift_mv = (level - level_before) * 1e3
+let startup_ns = start * 1e9
+let vref_startup_ns = vref_start * 1e9
+let step_shift_mv = (level_step - level) * 1e3
+let step_peak_mv = (step_peak - level) * 1e3
+let step_ripple_mv = (step_top - step_bottom) * 1e3
+let recovery_ns = (recovery - 7u) * 1e9
+let vbst_power_uw = vbst_power_avg * 1e6
+let vdd_power_uw = vdd_power_avg * 1e6
+let load_ua = load_current * 1e6
+let load_step_ua = load_step_current * 1e6
+let load_power_uw = -load_current * level * 1e6
+echo "vg9_v = $&level"
+echo "vg9_error_mv = $&error_mv"
+echo "vg9_drift_mv = $&drift_mv"
+echo "vg9_ripple_mv = $&ripple_mv"
+echo "vg9_startup_ns = $&startup_ns"
+echo "vref_v = $&vref_level"
+echo "vref_startup_ns = $&vref_startup_ns"
+echo "vbst_v = $&vbst_level"
+echo "drive_v = $&drive_level"
+echo "step_shift_mv = $&step_shift_mv"
+echo "step_peak_mv = $&step_peak_mv"
+echo "step_ripple_mv = $&step_ripple_mv"
+echo "step_recovery_ns = $&recovery_ns"
+echo "vbst_power_uw = $&vbst_power_uw"
+echo "vdd_power_uw = $&vdd_power_uw"
+echo "load_ua = $&load_ua"
+echo "load_step_ua = $&load_step_ua"
+echo "load_power_uw = $&load_power_uw"
+echo "lowest_node_v = $&lowest"
+echo "stress_v = $&stress"
+echo "stress device $worst"
+.endc
+
+.end
