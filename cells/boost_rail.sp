@@ -21,9 +21,9 @@ XD2P2 drive_2b drive_2a VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XD2N3 plate_2 drive_2b VSS VSS sg13_lv_nmos w=50u l=0.13u ng=10
 XD2P3 plate_2 drive_2b VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 
-* flying capacitors, 50 pF each
-XC1 fly_1 plate_1 cap_cmim w=182.6u l=182.6u
-XC2 fly_2 plate_2 cap_cmim w=182.6u l=182.6u
+* flying capacitors, 80 pF each
+XC1 fly_1 plate_1 cap_cmim w=231u l=231u
+XC2 fly_2 plate_2 cap_cmim w=231u l=231u
 
 * cross-coupled charge devices from VIN
 * Both switch pairs see only VDD of gate drive, about 1.1 V at ss_cold,
@@ -40,8 +40,8 @@ XP2 VBST fly_1 fly_2 VBST sg13_hv_pmos w=200u l=0.45u ng=40
 XCH VBST VSS cap_cmim w=115.5u l=115.5u
 
 * bottom plates and wiring
-XWP1 plate_1 VSS cparasitic c=0.35p
-XWP2 plate_2 VSS cparasitic c=0.35p
+XWP1 plate_1 VSS cparasitic c=0.5p
+XWP2 plate_2 VSS cparasitic c=0.5p
 XWF1 fly_1 VSS cparasitic c=50f
 XWF2 fly_2 VSS cparasitic c=50f
 .ends boost_rail

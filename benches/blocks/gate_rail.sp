@@ -74,13 +74,18 @@ meas tran level_step avg v(vg9) from=8.2u to=9u
 meas tran step_peak max v(vg9) from=7u to=9u
 meas tran step_top max v(vg9) from=8.2u to=9u
 meas tran step_bottom min v(vg9) from=8.2u to=9u
-let band_high = level_step + 0.01
-let band_low = level_step - 0.01
-meas tran leave_high when v(vg9)=$&band_high cross=last
-meas tran leave_low when v(vg9)=$&band_low cross=last
-let recovery = leave_high
-if leave_low > recovery
-  let recovery = leave_low
+
+* recovery: the end of the last load period whose mean is more than 10 mV
+* from the level after the step
+let recovery = 0
+let window_start = 7u
+while window_start < 8.7u
+  let window_end = window_start + 200n
+  meas tran window avg v(vg9) from=$&window_start to=$&window_end
+  if abs(window - level_step) > 0.01
+    let recovery = window_end - 7u
+  end
+  let window_start = window_end
 end
 
 * power from each supply, into the load, and the mismatch of the lowest node
@@ -148,7 +153,7 @@ let vref_startup_ns = vref_start * 1e9
 let step_shift_mv = (level_step - level) * 1e3
 let step_peak_mv = (step_peak - level) * 1e3
 let step_ripple_mv = (step_top - step_bottom) * 1e3
-let recovery_ns = (recovery - 7u) * 1e9
+let recovery_ns = recovery * 1e9
 let vbst_power_uw = vbst_power_avg * 1e6
 let vdd_power_uw = vdd_power_avg * 1e6
 let load_ua = load_current * 1e6

@@ -22,7 +22,9 @@ XPHASE clk pc pcl pt logic vss phase_gen
 * loads through a kit resistor, so that VBST sags as it will in the chip
 XBOOST pc vin vdd vbst vss boost_rail
 XRBST vbst vss vss rppd w=0.5u l=28u
-XDUT pc vdd vbst vneg vss neg_rail
+* VNEG draws VBST through a sense source
+Vsense_bst vbst vbst_in 0
+XDUT pc vdd vbst_in vneg vss neg_rail
 
 * the load hangs on vneg_load, so that its current is measured
 Vload vneg_load vneg 0
@@ -47,23 +49,25 @@ XRDC vneg_load vss vss rppd w=0.5u l=280u
 
 .control
 set num_threads=1
-tran 0.1n 2u uic
+tran 0.2n 4u 0 1n uic
 
 * settled level over the last five periods, and its drift from the five before
-meas tran level avg v(vneg) from=1.5u to=2u
-meas tran level_before avg v(vneg) from=1u to=1.5u
-meas tran top max v(vneg) from=1.5u to=2u
-meas tran bottom min v(vneg) from=1.5u to=2u
+meas tran level avg v(vneg) from=3.5u to=4u
+meas tran level_before avg v(vneg) from=3u to=3.5u
+meas tran top max v(vneg) from=3.5u to=4u
+meas tran bottom min v(vneg) from=3.5u to=4u
 let target = 0.95 * level
 meas tran start when v(vneg)=$&target cross=last
-meas tran vbst_level avg v(vbst) from=1.5u to=2u
+meas tran vbst_level avg v(vbst) from=3.5u to=4u
 
 * power from each supply, the current into the load and VBST's share
 let vin_power = -i(Vvin) * v(vin)
 let vdd_power = -i(Vvdd) * v(vdd)
-meas tran vin_power_avg avg vin_power from=1.5u to=2u
-meas tran vdd_power_avg avg vdd_power from=1.5u to=2u
-meas tran load_current avg i(Vload) from=1.5u to=2u
+meas tran vin_power_avg avg vin_power from=3.5u to=4u
+meas tran vdd_power_avg avg vdd_power from=3.5u to=4u
+let vbst_power = i(Vsense_bst) * v(vbst)
+meas tran vbst_power_avg avg vbst_power from=3.5u to=4u
+meas tran load_current avg i(Vload) from=3.5u to=4u
 
 * largest voltage between two terminals of any transistor of the rail
 * terminals of every transistor in neg_rail, drain gate source body
@@ -101,6 +105,7 @@ let drift_mv = (level - level_before) * 1e3
 let startup_ns = start * 1e9
 let vin_power_uw = vin_power_avg * 1e6
 let vdd_power_uw = vdd_power_avg * 1e6
+let vbst_power_uw = vbst_power_avg * 1e6
 let load_ua = load_current * 1e6
 let load_power_uw = -load_current * level * 1e6
 echo "vneg_v = $&level"
@@ -110,6 +115,7 @@ echo "vneg_startup_ns = $&startup_ns"
 echo "vbst_v = $&vbst_level"
 echo "vin_power_uw = $&vin_power_uw"
 echo "vdd_power_uw = $&vdd_power_uw"
+echo "vbst_power_uw = $&vbst_power_uw"
 echo "load_ua = $&load_ua"
 echo "load_power_uw = $&load_power_uw"
 echo "stress_v = $&stress"
