@@ -7,27 +7,29 @@ XRF VBST supply VSS rppd w=1u l=10u
 XCF supply VSS cap_cmim w=60u l=60u
 
 * core, eight npn a side
+* Self-heating is off: each npn dissipates about a microwatt, well under a
+* millikelvin of rise, and its thermal node stalls ngspice during start-up.
 * The kit draws a 10 % area mismatch for every npn instance whatever its
 * emitter count, so each side is eight instances and the 1:8 area ratio
 * comes from the emitter count. The mirror adds a 4:1 current ratio, so
 * dVBE is VT ln 32 and the PTAT gain that multiplies the remaining
 * mismatch is about five.
-XQA1 coll_a VREF emit VSS npn13G2 Nx=1
-XQA2 coll_a VREF emit VSS npn13G2 Nx=1
-XQA3 coll_a VREF emit VSS npn13G2 Nx=1
-XQA4 coll_a VREF emit VSS npn13G2 Nx=1
-XQA5 coll_a VREF emit VSS npn13G2 Nx=1
-XQA6 coll_a VREF emit VSS npn13G2 Nx=1
-XQA7 coll_a VREF emit VSS npn13G2 Nx=1
-XQA8 coll_a VREF emit VSS npn13G2 Nx=1
-XQB1 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB2 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB3 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB4 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB5 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB6 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB7 coll_b VREF emit_b VSS npn13G2 Nx=8
-XQB8 coll_b VREF emit_b VSS npn13G2 Nx=8
+XQA1 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA2 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA3 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA4 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA5 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA6 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA7 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA8 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQB1 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB2 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB3 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB4 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB5 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB6 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB7 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB8 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
 XR1 emit_b emit VSS rppd w=1u l=345u
 XR2 emit VSS VSS rppd w=1u l=295u
 
