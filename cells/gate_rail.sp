@@ -49,8 +49,15 @@ XGF VSS gate_bias gate_top gate_top sg13_hv_nmos w=10u l=0.6u ng=2
 XGFISO gate_top VSS VSS isolbox w=6u l=6u
 XRH2 gate_top mid VSS rhigh w=1u l=1470u
 XCGT gate_top VSS cap_cmim w=26u l=26u
-XX1 gate_1 fly_2 gate_top VSS sg13_hv_pmos w=10u l=0.5u ng=2
-XX2 gate_2 fly_1 gate_top VSS sg13_hv_pmos w=10u l=0.5u ng=2
+XX1 pull_1 fly_2 gate_top gate_top sg13_hv_pmos w=10u l=0.5u ng=2
+XX2 pull_2 fly_1 gate_top gate_top sg13_hv_pmos w=10u l=0.5u ng=2
+
+* cascodes of the pull-ups
+* A latch gate can sit 3.3 V below ground while the first-stage node that
+* drives its pull-up sits at ground, so each pull-up drain is held above mid
+* by a cascode on mid. The pull-up wells sit on gate_top for the same reason.
+XXC1 gate_1 mid pull_1 gate_top sg13_hv_pmos w=10u l=0.5u ng=2
+XXC2 gate_2 mid pull_2 gate_top sg13_hv_pmos w=10u l=0.5u ng=2
 XX3 gate_1 gate_2 VG9 VG9 sg13_hv_nmos w=0.5u l=1u
 XX4 gate_2 gate_1 VG9 VG9 sg13_hv_nmos w=0.5u l=1u
 

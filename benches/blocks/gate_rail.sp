@@ -1,7 +1,9 @@
 * VG9 rail: regulated level, ripple, start-up, load step, power and stress
 
 .param vdd=1.0 vdd_logic=1.2
-.option method=gear
+* The sign-off options loosen trtol to 20, at which the bandgap's npn stall
+* the step in some mismatch samples; this deck keeps the default.
+.option method=gear trtol=7
 
 * supplies ramp from zero in 50 ns; the phase generator has a VDD source of
 * its own, and VG9 draws VDD through a sense source
@@ -106,7 +108,7 @@ set devices = ( $devices xsp2 xdut.shift xdut.shift_b vbst_in vbst_in xd1n1 xdut
 set devices = ( $devices xd1n2 xdut.plate_1 xdut.drive_1 vss vss xd1p2 xdut.plate_1 xdut.drive_1 vbst_in vbst_in xd2n1 xdut.drive_2 xdut.shift vss vss )
 set devices = ( $devices xd2p1 xdut.drive_2 xdut.shift vbst_in vbst_in xd2n2 xdut.plate_2 xdut.drive_2 vss vss xd2p2 xdut.plate_2 xdut.drive_2 vbst_in vbst_in )
 set devices = ( $devices xa1 xdut.fly_1 xdut.fly_2 vss vss xa2 xdut.fly_2 xdut.fly_1 vss vss xa3 xdut.fly_1 xdut.fly_2 xdut.mid xdut.mid )
-set devices = ( $devices xa4 xdut.fly_2 xdut.fly_1 xdut.mid xdut.mid xx1 xdut.gate_1 xdut.fly_2 xdut.gate_top vss xx2 xdut.gate_2 xdut.fly_1 xdut.gate_top vss )
+set devices = ( $devices xa4 xdut.fly_2 xdut.fly_1 xdut.mid xdut.mid xx1 xdut.pull_1 xdut.fly_2 xdut.gate_top xdut.gate_top xxc1 xdut.gate_1 xdut.mid xdut.pull_1 xdut.gate_top xx2 xdut.pull_2 xdut.fly_1 xdut.gate_top xdut.gate_top xxc2 xdut.gate_2 xdut.mid xdut.pull_2 xdut.gate_top )
 set devices = ( $devices xgf vss xdut.gate_bias xdut.gate_top xdut.gate_top xx3 xdut.gate_1 xdut.gate_2 vg9 vg9 xx4 xdut.gate_2 xdut.gate_1 vg9 vg9 xk1 xdut.clamp_1 xdut.fly_4 xdut.fly_3 vg9 )
 set devices = ( $devices xk2 xdut.clamp_2 xdut.fly_3 xdut.fly_4 vg9 xkc1 xdut.gate_1 xdut.mid xdut.clamp_1 vg9 xkc2 xdut.gate_2 xdut.mid xdut.clamp_2 vg9 xdl1n xdut.delay_1 xdut.shift_b vss vss xdl1p xdut.delay_1 xdut.shift_b vbst_in vbst_in )
 set devices = ( $devices xdl2n xdut.delay_2 xdut.shift vss vss xdl2p xdut.delay_2 xdut.shift vbst_in vbst_in xdl3n xdut.delay_3 xdut.delay_1 vss vss )
