@@ -1,0 +1,58 @@
+* Hamcap reference, Brokaw bandgap of npn13G2 on VBST
+
+.subckt bandgap VBST VREF VSS
+
+* supply filter
+XRF VBST supply VSS rppd w=1u l=10u
+XCF supply VSS cap_cmim w=60u l=60u
+
+* core, eight npn a side
+* Self-heating is off: each npn dissipates about a microwatt, well under a
+* millikelvin of rise, and its thermal node stalls ngspice during start-up.
+* The kit draws a 10 % area mismatch for every npn instance whatever its
+* emitter count, so each side is eight instances and the 1:8 area ratio
+* comes from the emitter count. The mirror adds a 4:1 current ratio, so
+* dVBE is VT ln 32 and the PTAT gain that multiplies the remaining
+* mismatch is about five.
+XQA1 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA2 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA3 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA4 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA5 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA6 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA7 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQA8 coll_a VREF emit VSS npn13G2 Nx=1 selft=0
+XQB1 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB2 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB3 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB4 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB5 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB6 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB7 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XQB8 coll_b VREF emit_b VSS npn13G2 Nx=8 selft=0
+XR1 emit_b emit VSS rppd w=1u l=345u
+XR2 emit VSS VSS rppd w=1u l=295u
+
+* mirror, four units on the diode side against one
+XMA1 coll_a coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
+XMA2 coll_a coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
+XMA3 coll_a coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
+XMA4 coll_a coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
+XMB coll_b coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
+
+* output stage, Miller compensated
+XOUT VREF coll_b supply supply sg13_hv_pmos w=3u l=1u
+XBLEED VREF VSS VSS rhigh w=1u l=180u
+XCC coll_b VREF cap_cmim w=14u l=14u
+XCR VREF VSS cap_cmim w=26u l=26u
+
+* start-up: while VREF is below about a threshold, sense is high and a
+* pmos lifts VREF until the npn conduct. Lifting VREF instead of pulling the
+* output gate down leaves that gate near its working point, so VREF does not
+* overshoot into the state where the small npn saturates.
+XSP sense VSS supply supply sg13_hv_pmos w=0.5u l=20u
+XSN sense VREF VSS VSS sg13_hv_nmos w=2u l=1u
+XSIN sense_b sense VSS VSS sg13_hv_nmos w=0.5u l=1u
+XSIP sense_b sense supply supply sg13_hv_pmos w=0.5u l=1u
+XSK VREF sense_b supply supply sg13_hv_pmos w=1u l=2u
+.ends bandgap
