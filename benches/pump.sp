@@ -7,11 +7,18 @@
 
 .param vdd=1.0 vdd_logic=1.2 load=1
 
+* Trap integration at a 1 ns largest step lets the sequencer's flip-flops
+* miss clock edges, and a truncation tolerance of 20 stops the solver on an
+* isolated-well diode, so the decks run gear at its default tolerance.
+.option method=gear
+
 * starting levels, ideal pump at 5 MHz refresh with 180 pF flying capacitors
 * and the budgeted switch resistances: 2.9 kohm seen from VGH, 3.5 kohm from VGL
 .param vgh_start={3*vdd - load*200u*2.9k}
 .param vgl_start={-2*vdd + load*100u*3.5k}
 .param vbst_start={vdd + vdd_logic - 0.05}
+.param vndd_start={0.05 - vdd_logic}
+.param vneg_start={0.1 - vbst_start}
 
 * run length: the rails start within about 60 mV and settle with a time
 * constant near 0.4 us, then two windows of 0.4 us are measured
@@ -23,10 +30,10 @@ Vtmax tmax 0 {tmax}
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
 
-* supplies ramp up in 20 ns, each through its source resistance
-Vvin vin_source 0 pwl(0 0 20n {vdd})
+* supplies ramp up in 50 ns, each through its source resistance
+Vvin vin_source 0 pwl(0 0 50n {vdd})
 Rvin vin_source vin 0.2
-Vvdd vdd_source 0 pwl(0 0 20n {vdd_logic})
+Vvdd vdd_source 0 pwl(0 0 50n {vdd_logic})
 Rvdd vdd_source vdd 0.5
 
 * 10 MHz clock through 50 ohm with 1 ns edges, enable at 100 ns
@@ -40,7 +47,8 @@ Rtest test_source test 1k
 * The estimated settled state is put on the capacitors themselves, because
 * an .ic on a node leaves the capacitor model's inner node at zero.
 X1 vin vdd 0 clk en test vgh vgl vgh_sense vgl_sense hamcap
-+ ic_gh={vgh_start} ic_gl={vgl_start} ic_fly={vdd} ic_bst={vbst_start}
++ ic_gh={vgh_start} ic_gl={vgl_start} ic_fly={vdd}
++ ic_ndd={vndd_start} ic_neg={vneg_start} ic_g9=-3.2
 
 * the core's own connections to the rails, through ammeters
 Vcore_gh vgh vgh_sense 0

@@ -5,6 +5,11 @@
 * start. The run must end with both rails settled, or the measurement fails.
 
 .param vdd=1.0 vdd_logic=1.2 load=1
+
+* Trap integration at a 1 ns largest step lets the sequencer's flip-flops
+* miss clock edges, and a truncation tolerance of 20 stops the solver on an
+* isolated-well diode, so the decks run gear at its default tolerance.
+.option method=gear
 .param stop_time=7u tmax=1n
 Vstop stop_time 0 {stop_time}
 Vtmax tmax 0 {tmax}

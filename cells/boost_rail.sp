@@ -1,6 +1,6 @@
 * Hamcap VBST rail, cross-coupled doubler from VIN on the logic clock
 
-.subckt boost_rail PC VIN VDD VBST VSS
+.subckt boost_rail PC VIN VDD VBST VSS ic=1e10
 
 * plate drivers, VDD domain, tapered by about five
 * Both plates come from PC, one inverter apart, so they are always
@@ -37,7 +37,7 @@ XP1 VBST fly_2 fly_1 VBST sg13_hv_pmos w=200u l=0.45u ng=40
 XP2 VBST fly_1 fly_2 VBST sg13_hv_pmos w=200u l=0.45u ng=40
 
 * hold, 20 pF
-XCH VBST VSS cap_cmim w=115.5u l=115.5u
+XCH VBST VSS cap_cmim w=115.5u l=115.5u ic={ic}
 
 * bottom plates and wiring
 XWP1 plate_1 VSS cparasitic c=0.5p

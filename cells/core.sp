@@ -1,72 +1,40 @@
-* Hamcap core: switches, gate drivers, shifters, VBST and VNEG
+* Hamcap core: switches, gate drivers and level shifters
 
-.subckt core CHG LATE UP INV PC PT VGH VGL A1 B1 A2 B2 VBST VNEG VIN VDD VSS
+.subckt core CHG LATE UP INV INVL TIE6 VGH VGHS VGL VGLS A1 B1 A2 B2 VIN VDD VBST VNDD VNEG VG9 VSS
 
-* transfer phase for S6, either direction
-XTRN1 trans_b UP tran_mid VDD sg13_lv_pmos w=4u l=0.13u
-XTRP2 tran_mid INV VDD VDD sg13_lv_pmos w=4u l=0.13u
-XTRN3 trans_b UP VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTRN4 trans_b INV VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTRIN trans trans_b VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTRIP trans trans_b VDD VDD sg13_lv_pmos w=2u l=0.13u
-
-* S6 opens about 2 ns after the transfer ends. In inverse the isolated
-* switch SQ must let go of the boost capacitor before the opening kick
-* arrives, or the 10 pF plate swallows the kick.
-XTRD1 trans trans_d1 VDD VSS phase_gen_delay
-XTRD2 trans_d1 trans_d2 VDD VSS phase_gen_delay
-XTRD3 trans_d2 trans_d3 VDD VSS phase_gen_delay
-XTRD4 trans_d3 trans_d4 VDD VSS phase_gen_delay
-XTHN1 hold_b trans VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTHN2 hold_b trans_d4 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTHP1 hold_mid trans VDD VDD sg13_lv_pmos w=4u l=0.13u
-XTHP2 hold_b trans_d4 hold_mid VDD sg13_lv_pmos w=4u l=0.13u
-XTHIN trans_long hold_b VSS VSS sg13_lv_nmos w=1u l=0.13u
-XTHIP trans_long hold_b VDD VDD sg13_lv_pmos w=2u l=0.13u
-
-* rails
-XVBST PC PT VIN VDD VBST VSS boost_rail
-XCKN PC neg_ck neg_ckb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
-XVNEG neg_ck neg_ckb VBST VNEG VSS VIN neg_rail
-
-* shifters into VBST
-XHLATE LATE late_h late_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
+* VBST copies of the phases
 XHCHG CHG chg_h chg_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
+XHLATE LATE late_h late_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
 XHUP UP up_h up_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
-XHTRN trans_long trans_h trans_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
 XHINV INV inv_h inv_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
+XHINVL INVL invl_h invl_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
+XHTIE6 TIE6 tie6_h tie6_hb VDD VBST VSS shift_high lpmos=0.45u lnmos=0.45u
 
-* shifters into VGH, which reaches 3.15 V
-XPCHG CHG chg_p chg_pb VDD VGH VSS shift_high lpmos=0.5u lnmos=0.6u
-XPUP UP up_p up_pb VDD VGH VSS shift_high lpmos=0.5u lnmos=0.6u
+* refresh commands in the rail domains, chained VDD, VNDD, VNEG, VG9
+XLNDD LATE ref_ndd ref_nddb VDD VNDD VSS shift_low
+XLNEG ref_ndd ref_nddb ref_neg ref_negb VNEG VSS shift_neg
+XINDD INVL invl_n invl_nb VDD VNDD VSS shift_low
+XINEG invl_n invl_nb invl_g invl_gb VNEG VSS shift_neg
+XIG9 invl_g invl_gb ref_g9 ref_g9b VG9 VSS shift_neg wp=12u
+XJNDD LATE INVL ref9_n ref9_nb VDD VNDD VSS shift_low2
+XJNEG ref9_n ref9_nb ref9_g ref9_gb VNEG VSS shift_neg
+XJG9 ref9_g ref9_gb ref_s9 ref_s9b VG9 VSS shift_neg wp=12u
 
-* shifters into VNEG
-XLUP UP up_l up_lb VDD VNEG VSS VIN shift_low
-XLINV INV inv_l inv_lb VDD VNEG VSS VIN shift_low
+* charge loop
+XS1 A1 VIN well_1 gate_1 chg_h late_h inv_h ref_ndd VNDD VBST VSS switch_float_iso
+XS2 A2 VIN well_2 gate_2 chg_h late_h inv_h ref_ndd VNDD VBST VSS switch_float_iso
+XS3 B1 VSS well_3 gate_3 chg_h late_h inv_h ref_neg VNEG VBST VSS switch_float
+XS4 B2 VSS well_4 gate_4 chg_h late_h inv_h ref_neg VNEG VBST VSS switch_float
 
-* wells
-XW2 A2 VIN well_2 well_select
-XW3 B1 VSS well_3 well_select
-XW4 B2 VSS well_4 well_select
-XW5 B2 VIN well_5 well_select
-XW6 A2 B1 well_6 VSS well_select3
-XW7 A1 VGH well_7 well_select
-XW9 B2 VSS well_9 well_select
+* transfer path
+XS5 B2 VIN gate_5 UP VDD VNDD VSS VIN switch_s5
+XS6 A2 B1 well_6 gate_6 up_h inv_h invl_h tie6_hb ref_g9 VG9 VIN VBST VSS switch_s6
+XW7 A1 VGHS well_7 well_select
+XS7 A1 VGH well_7 gate_7 up_h up_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=3p
+XS8 A1 gate_8 inv_hb VBST VSS switch_s8
+XS9 B2 VGL well_9 gate_9 inv_h late_h ref_s9 VG9 VBST VSS switch_s9
 
-* switches
-* S1 to S4 are the charge loop at 25 ohm, S5 to S7 the transfer path at
-* 50 ohm and S9 200 ohm, from the tables of hamcap/sizing.py at tt
-XS1 A1 VIN gate_1 gate_1b chg_pb chg_hb VGH VBST VSS switch_s1 wsw=300u ngsw=30 wstart=100u ngstart=10
-XS2 A2 VIN well_2 gate_2 late_h late_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p
-XS3 B1 VSS well_3 gate_3 late_h late_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p ckb=0.45p cgw=120f
-XS4 B2 VSS well_4 gate_4 chg_h chg_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=2p
-XS5 B2 VIN well_5 gate_5 up_h up_hb VBST VSS switch_kick wsw=350u ngsw=35 ck=2p
-XS6 A2 B1 well_6 gate_6 trans_h trans_hb up_lb inv_l VBST VSS VIN switch_s6 wsw=300u ngsw=30 ck=2p cb=10p
-XS7 A1 VGH well_7 gate_7 up_p VSS switch_s7 wsw=160u ngsw=16
-XS8 A1 gate_8 inv_hb VBST VSS switch_s8 wsw=60u ngsw=6
-XS9 B2 VGL well_9 gate_9 inv_h inv_hb inv_l VBST VNEG VSS VIN switch_s9 wsw=250u ngsw=25 ck=5p
-
-XCLAMP VGL VSS vgl_clamp
+XCLAMP VGLS VSS vgl_clamp
 
 * estimated wire loads on the flying nodes inside the core
 XWA1 A1 VSS cparasitic c=0.2p

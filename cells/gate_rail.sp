@@ -1,6 +1,6 @@
 * Hamcap VG9 rail, two-stage inverting pump from VBST regulated against VREF
 
-.subckt gate_rail PC PT VDD VBST VREF VG9 VSS
+.subckt gate_rail PC PT VDD VBST VREF VG9 VSS ic=1e10
 
 * clock skipping: a fired period passes PC, a skipped one holds the pump
 XGN1 gate_n PC gate_s VSS sg13_lv_nmos w=1u l=0.13u
@@ -102,7 +102,7 @@ XB4 fly_4 fly_3 VG9 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
 XISO2 VG9 VSS VSS isolbox w=30u l=20u
 
 * reservoir, 50 pF
-XCO VG9 VSS cap_cmim w=182.6u l=182.6u
+XCO VG9 VSS cap_cmim w=182.6u l=182.6u ic={ic}
 
 * wiring
 XWP1 plate_1 VSS cparasitic c=60f

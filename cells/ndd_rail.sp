@@ -3,7 +3,7 @@
 * Every device sees at most VDD, so the switches are thin-oxide and keep
 * their drive at VDD 1.08 V. The isolated p-well of the output pair sits on
 * VNDD, its n-well on VSS.
-.subckt ndd_rail PC VDD VNDD VSS
+.subckt ndd_rail PC VDD VNDD VSS ic=1e10
 
 * plate drivers, one inverter apart so that the plates stay complementary
 XPCN pc_b PC VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -31,7 +31,7 @@ XN2 fly_2 fly_1 VNDD VNDD sg13_lv_nmos w=10u l=0.13u ng=2
 XISO VNDD VSS VSS isolbox w=20u l=10u
 
 * hold, 20 pF
-XCH VNDD VSS cap_cmim w=115.5u l=115.5u
+XCH VNDD VSS cap_cmim w=115.5u l=115.5u ic={ic}
 
 * bottom plates and wiring
 XWP1 plate_1 VSS cparasitic c=0.15p

@@ -4,7 +4,7 @@
 * S3 and S4 and the shifters into the negative rails, so their charge comes
 * from VBST and never from VGL. The isolated p-well of the output pair sits
 * on VNEG, its n-well on VSS.
-.subckt neg_rail PC VDD VBST VNEG VSS
+.subckt neg_rail PC VDD VBST VNEG VSS ic=1e10
 
 * PC into the VBST domain
 XIN pc_b PC VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -38,7 +38,7 @@ XN2 fly_2 fly_1 VNEG VNEG sg13_hv_nmos w=20u l=0.45u ng=4
 XISO VNEG VSS VSS isolbox w=20u l=10u
 
 * hold, 10 pF
-XCH VNEG VSS cap_cmim w=81.6u l=81.6u
+XCH VNEG VSS cap_cmim w=81.6u l=81.6u ic={ic}
 
 * bottom plates and wiring
 XWP1 plate_1 VSS cparasitic c=0.18p
