@@ -48,8 +48,8 @@ XCR VREF VSS cap_cmim w=26u l=26u
 
 * start-up: while VREF is below about a threshold, sense is high and a
 * pmos lifts VREF until the npn conduct. Lifting VREF instead of pulling the
-* output gate down leaves that gate near its working point, so VREF does not
-* overshoot into the state where the small npn saturates.
+* output gate down leaves that gate near its working point. VREF still
+* overshoots by 0.2 to 0.4 V while VBST rises, and comes back from it.
 XSP sense VSS supply supply sg13_hv_pmos w=0.5u l=20u
 XSN sense VREF VSS VSS sg13_hv_nmos w=2u l=1u
 XSIN sense_b sense VSS VSS sg13_hv_nmos w=0.5u l=1u
