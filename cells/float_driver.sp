@@ -4,7 +4,7 @@
 * (VBST level) is high and W otherwise. F is refreshed from RAIL while REFRESH is at VSS.
 * OPEN_B falls to F from the opening edge of the latch until GATE is back
 * near W, for a tie that carries the opening gate charge.
-.subckt float_driver W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=10p wp=30u ngp=6 wn=12u ngn=2 wref=10u ngref=2 cc=30f
+.subckt float_driver W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=10p wp=30u ngp=6 wn=12u ngn=2 wref=10u ngref=2 cc=90f
 
 * local kick pair, VBST level, so that both coupling capacitors move
 * within one inverter delay of each other
@@ -13,6 +13,8 @@ XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
 XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
 XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 
+* 90 fF coupling: with 30 fF the drawn latch's wiring (26 fF on IN, 17 fF
+* on INB, extracted) kept it from flipping at every corner
 XL kick kick_b in in_b W F float_latch cc={cc}
 
 * buffer, tapered by about eight
