@@ -244,7 +244,7 @@ def dress(library, group):
                 group.add(via, x - 0.095, sum(PAD) / 2 - 0.095, x + 0.095, sum(PAD) / 2 + 0.095)
         _gate_bars(group, spec, polys, finger, left, right)
         (bx0, by0), (bx1, by1) = cell.bounding_box()
-        group.box = (snap(min(bx0, xs[0] - 0.3)), PAD[0], snap(max(bx1, xs[-1] + 0.3)), snap(finger + GATE_BAR[1]))
+        group.box = (snap(min(bx0, xs[0] - 0.3, left)), PAD[0], snap(max(bx1, xs[-1] + 0.3, right)), snap(finger + GATE_BAR[1]))
         return
 
     # stripes to Metal2
@@ -303,13 +303,16 @@ def _gate_bars(group, spec, polys, finger, left, right):
         group.add("Metal3", left, span(GATE_BAR)[0], right, span(GATE_BAR)[1], net)
 
 
-def cap(library, device, units=1, column=0, flip=False):
+def cap(library, device, units=1, column=0, flip=False, width=None):
     """One of units equal parts of a cap_cmim, both plates brought down to
     Metal3 pads: the bottom plate's under its left edge, the top plate's
     beside its right edge, or the other way round when flipped. column moves
     both pads 2.3 um inwards, so that the risers of two interleaved
-    capacitors pass each other."""
-    width, length = um(device.params["w"]), snap(um(device.params["l"]) / units)
+    capacitors pass each other. width reshapes each part to that width at
+    the same area."""
+    area = um(device.params["w"]) * um(device.params["l"])
+    width = snap(width) if width else um(device.params["w"])
+    length = snap(area / units / width)
     key = library.request("cmim", w=si(width), l=si(length))
     top, bottom = device.terminals["plus"], device.terminals["minus"]
     group = Group(device.name, kind="cap_cmim", cells=[(key, 0, 0, 0)])
@@ -457,11 +460,11 @@ class Floorplan:
     def tie(self, kind, width, height, net):
         return tie(self.library, kind, width, height, net)
 
-    def passive(self, name, units=1, column=0, flip=False):
+    def passive(self, name, units=1, column=0, flip=False, width=None):
         """A MIM capacitor (or one of its units) or a poly resistor of the netlist."""
         device = self.device(name)
         if device.model == "cap_cmim":
-            return cap(self.library, device, units, column, flip)
+            return cap(self.library, device, units, column, flip, width)
         return resistor(self.library, device)
 
     def isolbox(self, name, turned=False):

@@ -4,9 +4,10 @@
 """
 
 import argparse
+import math
 import sys
 
-from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots
+from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots, snap, um
 from hamcap.schematic import SchematicError, read_cell, write_drawn
 
 # Vertical pitch of channel tracks, and the gaps that the well rules set.
@@ -17,6 +18,7 @@ TRACK = 0.64
 WELL_TO_NMOS = 2.0
 WELL_TO_PTAP = 1.6
 WELL_TO_WELL = 5.2
+MIM_AREA = 5625.0  # MIM.g, largest plate of one device
 
 
 def parts(fp, name):
@@ -487,6 +489,314 @@ def kicked_switch(fp, x, y, name="xs7", selector="xw7"):
     return dict(box=(x, y, max(d_right, ckw.box[2]), top), guard=guard, near=near_exit, far=far_exit)
 
 
+def driver_devices(fp, part, high, low, latch):
+    """The floating driver's devices by where they stand: nmos on its low
+    side (the isolated p-well on F), the long ones apart, and pmos on its
+    high side (the switch's n-well). Devices on the latch nodes come first,
+    next to the coupling pair, to keep those nodes short."""
+    prefix = part("xd") + "."
+    devices = [device for name, device in fp.netlist.items() if name.startswith(prefix)]
+    devices.sort(key=lambda device: not set(latch) & set(device.nets))
+    nmos = [device.name for device in devices if device.model.endswith("nmos") and device.terminals["b"] == low]
+    pmos = [device.name for device in devices if device.model.endswith("pmos") and device.terminals["b"] == high]
+    long = [name for name in nmos if um(fp.device(name).params["l"]) > 5.0]
+    return [name for name in nmos if name not in long], long, pmos
+
+
+def channel_nets(fp, names, high, low, latch):
+    """The nets of the driver's devices, one a track: F lowest, then each
+    latch node with an empty track on either side, W highest."""
+    nets = list(dict.fromkeys(fp.device(name).terminals[terminal] for name in names for terminal in "dgs"))
+    inner = [net for net in nets if net not in (high, low, *latch)]
+    return [low, None, latch[0], None, latch[1], None] + inner + [high]
+
+
+def kick_pair(fp, names, x, level):
+    """The driver's local VBST inverters, two columns: nmos on a substrate
+    tie, pmos in a VBST well above, gates and drains joined straight across
+    a channel of two tracks at y = level and level + TRACK. The first
+    inverter's output runs on the lower track to the second's gate.
+    Returns the box and the x of each output's riser."""
+    nmos = [fp.mos(name) for name in names if fp.device(name).model.endswith("nmos")]
+    pmos = [fp.mos(name, sides=["bottom"], bands=[fp.device(name).terminals["d"], fp.device(name).terminals["s"]])
+            for name in names if fp.device(name).model.endswith("pmos")]
+    fp.realise(nmos + pmos)
+    gates = [group.devices[0][0].terminals["g"] for group in nmos]
+    if gates != [group.devices[0][0].terminals["g"] for group in pmos] or len(gates) != 2:
+        raise LayoutError(f"{names[0]}: the kick pair's nmos and pmos do not pair up")
+    vss, vbst = nmos[0].devices[0][0].terminals["s"], pmos[0].devices[0][0].terminals["s"]
+
+    n_top = level - 0.92
+    p_bottom = max(level + TRACK + 0.2 + 0.24 + 0.48, n_top + WELL_TO_NMOS + 0.62)
+    columns, left = [], x
+    for n, p in zip(nmos, pmos):
+        placed_n = fp.put(n, left - n.box[0], n_top - n.layout["finger"])
+        placed_p = fp.put(p, placed_n.origin[0], p_bottom)
+        columns.append((placed_n, placed_p))
+        left = max(placed_n.box[2], placed_p.box[2]) + 1.0
+    right = max(group.box[2] for column in columns for group in column)
+    vss_tie = fp.place(fp.tie("ptap1", right - x, 1.0, vss), x, min(group.box[1] for group, _ in columns) - 1.6)
+    vbst_tie = fp.place(fp.tie("ntap1", right - x, 1.0, vbst), x, max(group.box[3] for _, group in columns) + 0.3)
+    fp.well(vbst, x - 0.62, p_bottom - 0.62, right + 0.62, vbst_tie.box[3])
+
+    risers = {}
+    for placed_n, placed_p in columns:
+        foot = pin(placed_n, vss)
+        fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+        band = pin(placed_p, vbst, -1)
+        fp.wire(vbst, "Metal3", band.x0, band.y1 - 0.1, band.x1, vbst_tie.box[1] + 0.5)
+        device = placed_n.devices[0][0]
+        gate, out = device.terminals["g"], device.terminals["d"]
+        bar = pin(placed_n, gate, -1)
+        risers.setdefault(gate, fp.join(gate, [bar, pin(placed_p, gate)], prefer=bar.x0)[0])
+        band = pin(placed_n, out)
+        risers[out] = fp.join(out, [band, pin(placed_p, out)], prefer=band.x1)[0]
+    fp.track(gates[1], level, risers[gates[1]] - 0.2, risers[gates[1]] + 0.2)
+    first_out = columns[0][0].devices[0][0].terminals["d"]
+    fp.track(first_out, level, risers[first_out] - 0.2, risers[gates[1]] + 0.2)
+
+    bar = pin(columns[0][0], gates[0], -1)
+    fp.label(gates[0], "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+    fp.label(vss, "Metal3", vss_tie.box[0] + 1.0, (vss_tie.box[1] + vss_tie.box[3]) / 2)
+    fp.label(vbst, "Metal3", vbst_tie.box[0] + 1.0, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
+    outputs = [group.devices[0][0].terminals["d"] for group, _ in columns]
+    return (x - 0.62, vss_tie.box[1], right + 0.62, vbst_tie.box[3]), {net: risers[net] for net in outputs}
+
+
+def matched_pair(fp, first, second, x, y, width):
+    """Two equal MIM capacitors in two units each, stacked ABBA in one
+    column, with each plate's units joined by a riser."""
+    units = []
+    for name, column in ((first, 0), (second, 1), (second, 1), (first, 0)):
+        units.append(fp.place(fp.passive(name, units=2, column=column, width=width), x, y))
+        y = units[-1].box[3] + 1.0
+    for unit in units[:2]:
+        for terminal in ("plus", "minus"):
+            shape = pin(unit, unit.devices[0][0].terminals[terminal])
+            fp.riser(shape.net, (shape.x0 + shape.x1) / 2)
+    return units
+
+
+def floating_switch(fp, x, y, name="xs3"):
+    """A pmos switch on its floating driver (switch_float). The driver's nmos
+    stand in the isolated p-well on F, the long leak in a row of its own
+    above the tie; the refresh switch has its own p-well on the rail, right
+    of it. A channel over the ring carries the driver's nets up to the pmos
+    row, which shares one n-well on W with the switch, its opening tie and
+    its well selector. The bootstrap capacitor lies over the whole block,
+    the latch's coupling pair and its store capacitor stand at its left and
+    the well ties on the substrate at its right."""
+    part, net = parts(fp, name)
+    t1, gate, t2, well = (net("xs", terminal) for terminal in "dgsb")
+    low, rail = net("xd.xrf", "d"), net("xd.xrf", "s")
+    vss = net("xt", "b")
+    latch = part("xd.xl")
+    first, second, store = f"{latch}.xcs", f"{latch}.xcr", f"{latch}.xcst"
+    nodes = [fp.device(first).terminals["plus"], fp.device(second).terminals["plus"]]
+    nmos_names, long_names, pmos_names = driver_devices(fp, part, well, low, nodes)
+    nets = channel_nets(fp, nmos_names + long_names + pmos_names, well, low, nodes)
+
+    # Single fingers take three risers, so their bands and gate bars reach
+    # a micron past the stripes.
+    def reach(n):
+        return 1.0 if fp.device(n).params.get("ng", 1) == 1 else 0.0
+
+    def short(n):
+        return um(fp.device(n).params["w"] / fp.device(n).params.get("ng", 1)) < 0.9
+
+    nmos = [fp.mos(n, reach=reach(n)) for n in nmos_names]
+    long = [fp.mos(n, stripes=[fp.device(n).terminals[t] for t in ("d", "s") if fp.device(n).terminals[t] in nodes]
+                   + [fp.device(n).terminals[t] for t in ("d", "s") if fp.device(n).terminals[t] not in nodes])
+            for n in long_names]
+    pmos = [fp.mos(n, bands=[fp.device(n).terminals["d"], fp.device(n).terminals["s"]],
+                   sides=["top" if short(n) else "bottom"], reach=reach(n)) for n in pmos_names]
+    refresh = fp.mos(part("xd.xrf"))
+    switch = fp.mos(part("xs"), sides=["bottom"], bands=[t1, t2], lean=True)
+    opening_tie = fp.mos(part("xto"), sides=["bottom"], bands=[well, t2])
+    selectors = [fp.mos(part("xw.xpa"), bands=[well, t1]), fp.mos(part("xw.xpb"), bands=[well, t2])]
+    ties = [fp.mos(part("xt"), bands=[vss, well]), fp.mos(part("xti"), bands=[vss, well])]
+    fp.realise(nmos + long + pmos + [refresh, switch, opening_tie] + selectors + ties)
+
+    # isolated p-well on F: tie, leak, then the nmos row with its tops on one line
+    iso = fp.place(fp.isolbox(part("xd.xiso"), turned=True), x, y)
+    ix, iy, ix1, iy1 = iso.inside
+    low_tie = fp.place(fp.tie("ptap1", ix1 - ix - 1.4, 1.0, low), ix + 0.7, iy + 0.7)
+    floor, placed_long = iy + 1.7 + 0.5, []
+    for group in long:
+        placed_long.append(fp.put(group, ix + 1.2, floor - group.box[1]))
+        floor = placed_long[-1].box[3] + 0.3
+    top = floor + max(group.layout["finger"] - group.box[1] for group in nmos)
+    placed_n, left = [], ix + 1.2
+    for group in nmos:
+        placed_n.append(fp.put(group, left - group.box[0], top - group.layout["finger"]))
+        left = placed_n[-1].box[2] + 1.0
+    right = max(group.box[2] for group in placed_n + placed_long)
+    if right > ix1 - 1.2 or top + 2.3 > iy1:
+        raise LayoutError(f"{iso.name}: the driver's nmos need {right + 1.2 - ix:.1f} by {top + 2.3 - iy:.1f} um "
+                          f"inside, the isolbox gives {ix1 - ix:.1f} by {iy1 - iy:.1f}")
+    for group in placed_long:
+        foot = pin(group, low)
+        fp.wire(low, "Metal3", foot.x0, low_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+    for group in placed_n:
+        fp.join(low, [pin(group, low), metal3(low_tie)])
+
+    # refresh switch in its own p-well on the rail, its top on the same line
+    riso = fp.place(fp.isolbox(part("xd.xisr"), turned=True), iso.box[2] + WELL_TO_WELL, top - 7.6 - 1.05)
+    rx, ry, rx1, ry1 = riso.inside
+    rail_tie = fp.place(fp.tie("ptap1", rx1 - rx - 1.4, 1.0, rail), rx + 0.7, ry + 0.7)
+    placed_r = fp.put(refresh, rx + 1.2, top - refresh.layout["finger"])
+    foot = pin(placed_r, rail)
+    fp.wire(rail, "Metal3", foot.x0, rail_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+    if riso.ring_net != vss:
+        raise LayoutError(f"{riso.name}: its ring is drawn on {vss}, not on {riso.ring_net}")
+    fp.wire(vss, "Metal4", riso.box[0] + 0.3, riso.box[1] + 0.05, riso.box[2] - 0.3, riso.box[1] + 0.95)
+
+    # pmos row one well gap above the isolated well, its tie above it
+    levels = [top + 0.92 + i * TRACK for i in range(len(nets))]
+    bottom = max(iso.box[3] + WELL_TO_WELL + 0.62, levels[-1] + 0.2 + 0.24 + 1.1)
+    placed_p, left = [], x + 1.0
+    for group in pmos:
+        placed_p.append(fp.put(group, left - group.box[0], bottom))
+        left = placed_p[-1].box[2] + 1.0
+    row_top = max(group.box[3] for group in placed_p)
+
+    # switch row over the well's tie: switch, opening tie, well selector
+    big = fp.put(switch, x + 1.0 - switch.box[0], row_top + 2.5 - switch.box[1])
+    tie_o = fp.put(opening_tie, big.box[2] + 1.0 - opening_tie.box[0], big.origin[1])
+    placed_s, left = [], tie_o.box[2] + 1.0
+    for group in selectors:
+        placed_s.append(fp.put(group, left - group.box[0], big.origin[1] + 1.0))
+        left = placed_s[-1].box[2] + 1.0
+    well_right = max(group.box[2] for group in placed_p + placed_s)
+    well_tie = fp.place(fp.tie("ntap1", well_right - x - 1.0, 1.0, well), x + 1.0, row_top + 0.3)
+    switch_top = max(group.box[3] for group in [big, tie_o] + placed_s)
+    fp.well(well, x + 0.38, min([bottom - 0.62] + [group.box[1] for group in placed_p]), well_right + 0.62, switch_top + 0.62)
+    for drawn, group in zip(pmos, placed_p):
+        if drawn.layout["sides"] == ["bottom"] and drawn.layout["bands"][-1] == well:
+            band = pin(group, well, -1)
+            fp.wire(well, "Metal3", band.x0, band.y1 - 0.1, band.x1, well_tie.box[1] + 0.5)
+        elif well in drawn.layout["stripes"]:
+            fp.join(well, [pin(group, well), metal3(well_tie)])
+    for group in placed_s:
+        band = pin(group, well)
+        fp.wire(well, "Metal3", band.x0, well_tie.box[3] - 0.5, band.x1, band.y0 + 0.1)
+    fp.join(well, [pin(tie_o, well), metal3(well_tie)])
+
+    # well ties on the substrate right of the well, their drains on the well's tie
+    placed_t, left = [], well_right + 0.62 + WELL_TO_NMOS + 0.3
+    for group in ties:
+        placed_t.append(fp.put(group, left - group.box[0], well_tie.box[1] - 0.6 - group.box[3]))
+        left = placed_t[-1].box[2] + 1.0
+    vss_tie = fp.place(fp.tie("ptap1", left - 1.0 - placed_t[0].box[0], 1.0, vss),
+                       placed_t[0].box[0], min(group.box[1] for group in placed_t) - 1.6)
+    for group in placed_t:
+        foot = pin(group, vss)
+        fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+        bar = pin(group, group.devices[0][0].terminals["g"])
+        fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+
+    # switch terminals up to two tracks over the switch row, four risers on each band
+    upper = [switch_top + 0.45 + i * TRACK for i in range(2)]
+    a, b = placed_s
+    for terminal, level, others in ((t1, upper[0], [pin(a, t1), pin(b, t1)]),
+                                    (t2, upper[1], [pin(tie_o, t2), pin(a, t2), pin(b, t2)])):
+        band = pin(big, terminal)
+        places = bus(fp, terminal, [(band, band.x0 + fraction * (band.x1 - band.x0)) for fraction in (0.1, 0.37, 0.63, 0.9)]
+                     + [(shape, None) for shape in others], level)
+        fp.label(terminal, "Metal3", min(places), level)
+
+    # coupling pair below the channel and store capacitor above it, close
+    # to the latch
+    area = um(fp.device(first).params["w"]) * um(fp.device(first).params["l"])
+    width = snap(math.sqrt(area / 2))
+    unit = fp.passive(first, units=2, column=1, width=width)
+    pair_y = levels[0] - 1.0 - 4 * unit.height - 3.0
+    pair = matched_pair(fp, first, second, x - 0.5 - unit.width, pair_y, width)
+    keep = fp.passive(store, flip=True)
+    keep = fp.place(keep, x - 0.5 - keep.width, levels[-1] + 1.5)
+
+    # the local kick pair left of the coupling pair, its outputs on two
+    # tracks through the gap between the pair's middle units
+    kick, kick_b = (fp.device(name).terminals["minus"] for name in (first, second))
+    kick_level = pin(pair[1], kick_b).y1 + 0.6
+    kickers = [name for name in fp.netlist if name.startswith(part("xd.xk"))]
+    kick_box, kick_risers = kick_pair(fp, kickers, pair[0].box[0] - 2.0 - 8.0, kick_level)
+    for net, unit, level in ((kick_b, pair[1], kick_level), (kick, pair[0], kick_level + TRACK)):
+        plate = pin(unit, net)
+        fp.track(net, level, kick_risers[net] - 0.2, (plate.x0 + plate.x1) / 2 + 0.2)
+
+    # Bootstrap capacitor above the switch, clear of the driver: its bottom
+    # plate (F) over the latch added about 20 fF to each latch node, and the
+    # latch no longer flipped. Its bottom plate's pad lies left of
+    # everything, its top plate's right of everything.
+    cap_left = min(kick_box[0], keep.box[0]) - 1.6
+    content = max(riso.box[2], vss_tie.box[2], well_right)
+    boot = fp.device(part("xd.xcb"))
+    plate = content + 0.3 - (cap_left + 0.6) - 1.3
+    units = math.ceil(um(boot.params["w"]) * um(boot.params["l"]) / MIM_AREA)
+    bootstrap, bottom_y = [], upper[-1] + 0.7
+    for _ in range(units):
+        bootstrap.append(fp.place(fp.passive(boot.name, units=units, width=plate), cap_left, bottom_y))
+        bottom_y = bootstrap[-1].box[3] + 1.0
+
+    # channel: one track a net
+    pins = {signal: [] for signal in nets if signal}
+    for group in placed_n + placed_long + placed_p:
+        device = group.devices[0][0]
+        for terminal in "dgs":
+            signal = device.terminals[terminal]
+            if signal == low and group not in placed_p or signal == well and group in placed_p:
+                continue
+            if (pin(group, signal), None) not in pins[signal]:
+                pins[signal].append((pin(group, signal), None))
+    pins[low] += [(metal3(low_tie), ix1 - 1.0), (pin(placed_r, low), None)] + [(pin(unit, low), None) for unit in bootstrap]
+    ring = pin(iso, well)
+    pins[well] += [(metal3(well_tie), None), (pin(keep, well), None), (ring, ring.x1 - 0.3)]
+    pins[gate].append((pin(big, gate), None))
+    pins[net_of(tie_o, "g")].append((pin(tie_o, net_of(tie_o, "g")), None))
+    for unit, capacitor in ((pair[3], first), (pair[2], second), (keep, store)):
+        plate = fp.device(capacitor).terminals["plus"]
+        pins[plate].append((pin(unit, plate), None))
+    channel(fp, [(signal, level, pins[signal]) for signal, level in zip(nets, levels) if signal])
+
+    # the ties' drains and the top plate along the well's tie
+    bus(fp, well, [(metal3(well_tie), well_right)] + [(pin(group, well), None) for group in placed_t]
+        + [(pin(unit, well), None) for unit in bootstrap], (well_tie.box[1] + well_tie.box[3]) / 2)
+
+    bar = pin(placed_r, net_of(placed_r, "g"))
+    fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+    for tie, supply in ((rail_tie, rail), (vss_tie, vss)):
+        fp.label(supply, "Metal3", tie.box[0] + 1.0, (tie.box[1] + tie.box[3]) / 2)
+    return dict(box=(cap_left, min(pair[0].box[1], y), content + 0.3, bootstrap[-1].box[3]),
+                driver=(cap_left, min(pair[0].box[1], y), content + 0.3, upper[-1] + 0.2))
+
+
+def bus(fp, net, pins, level):
+    """A track at y = level joined by a riser to each (shape, preferred x) of the net."""
+    places = []
+    for shape, prefer in pins:
+        places += fp.join(net, [shape], level, prefer=prefer)
+    fp.track(net, level, min(places) - 0.2, max(places) + 0.2)
+    return places
+
+
+def channel(fp, buses):
+    """Tracks for (net, level, [(shape, preferred x)]), the risers of the
+    narrowest shapes placed first, since they have the least choice."""
+    risers = sorted(((shape.x1 - shape.x0, index, net, level, shape, prefer)
+                     for index, (net, level, pins) in enumerate(buses) for shape, prefer in pins),
+                    key=lambda item: item[:2])
+    places = {}
+    for _, _, net, level, shape, prefer in risers:
+        places.setdefault((net, level), []).extend(fp.join(net, [shape], level, prefer=prefer))
+    for (net, level), xs in places.items():
+        fp.track(net, level, min(xs) - 0.2, max(xs) + 0.2)
+
+
+def net_of(group, terminal):
+    return group.devices[0][0].terminals[terminal]
+
+
 def core_trial(fp):
     # shifter and S8 at the bottom with S7 beyond the coupling pair, the
     # guarded pmos above with the isolated nmos to its right on the VIN
@@ -497,12 +807,15 @@ def core_trial(fp):
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
     s5 = s5_with_driver(fp, 0.0, max(guard[3], iso.box[3]) + 3.0)
+    s3 = floating_switch(fp, 185.0, 0.0)
     fp.blocks.update({"S8 and its VBST shifter": block,
                       "coupling pair": (units[0].box[0], units[0].box[1], units[-1].box[2], units[-1].box[3]),
                       "S7 with its well, drivers and capacitors": s7["box"],
                       "S7 switch well inside its guard ring": s7["guard"],
                       "400 um pmos in its guard ring": guard, "isolated nmos": iso.box,
-                      "S5 with its static driver": s5["box"]})
+                      "S5 with its static driver": s5["box"],
+                      "S3 with its floating driver": s3["box"],
+                      "S3's driver and switch, below its bootstrap capacitor": s3["driver"]})
 
     # a1 from S8's drain under the coupling pair to S7, thin and on the
     # upper metals

@@ -43,6 +43,7 @@ class Subcircuit:
     ports: list
     defaults: dict
     lines: list
+    conditional: str = None
 
 
 def value(text, scope=None):
@@ -89,9 +90,7 @@ def read_library(paths):
                     subcircuits[current.name] = current
                 current = None
             elif keyword in (".if", ".elseif", ".else", ".endif") and current:
-                # signoff's LVS takes the devices of every branch, so a cell
-                # that is drawn must choose its devices without .if.
-                raise SchematicError(f"{path}: {keyword} inside .subckt {current.name}; signoff's LVS reads every branch")
+                current.conditional = current.conditional or f"{path}: {keyword} inside .subckt {current.name}"
             elif current and not keyword.startswith("."):
                 current.lines.append(words)
         if current:
@@ -108,6 +107,10 @@ def flatten(subcircuits, top):
     devices = []
 
     def walk(cell, prefix, nets, overrides):
+        # signoff's LVS takes the devices of every branch, so a cell that is
+        # drawn must choose its devices without .if.
+        if cell.conditional:
+            raise SchematicError(f"{cell.conditional}; signoff's LVS reads every branch")
         scope = {}
         for key, text in {**cell.defaults, **overrides}.items():
             scope[key.lower()] = value(text, scope) if not isinstance(text, float) else text

@@ -53,6 +53,33 @@ Va2m a2_meter 0 0
 Rb2 b2 b2_meter 100
 Vb2m b2_meter 0 0
 
+* S3 closes at 510 ns on its floating driver. The bootstrap capacitor
+* charges while VNEG comes up over the first 400 ns, with the well tied and
+* the refresh on, as at power-up. The refresh lets go at 500 ns, SET3 (VBST
+* level) closes the latch at 510 ns and F is refreshed again from 515 ns.
+* Each control comes through about 60 ohm of rppd with 1 ns edges, REFRESH3
+* at VNEG level.
+Vset3 set3_source 0 pwl(0 0 510n 0 511n {vbst})
+XRset3 set3_source set3 0 rppd w=10u l=2u
+Vtie3 tie3_source 0 pwl(0 0 1n {vbst})
+XRtie3 tie3_source tie3 0 rppd w=10u l=2u
+Vtie3i tie3i_source 0 0
+XRtie3i tie3i_source tie3_inv 0 rppd w=10u l=2u
+Vref3 ref3_source 0 pwl(0 0 500n 0 501n {-vbst} 515n {-vbst} 516n 0)
+XRref3 ref3_source refresh3 0 rppd w=10u l=2u
+
+* VNEG stands in for the negative rail, which is not in this bench: a source
+* through about 10 ohm of rppd and a 20 pF reservoir. A faster start pulls
+* the well below ground through the bootstrap capacitor, and the run stalls.
+Vneg vneg_source 0 pwl(0 0 400n {-vbst})
+XRneg vneg_source vneg 0 rppd w=20u l=0.5u
+XCneg vneg 0 cap_cmim w=115u l=115u
+
+* b1 from 0.5 V through about 50 ohm of rppd, current read in Vb1m
+Vb1 b1_source 0 0.5
+XRb1 b1_source b1_meter 0 rppd w=10u l=1.6u
+Vb1m b1_meter b1 0
+
 * coupling pair into the latch that the trial leaves out
 Rk k 0 1meg
 Rkb kb 0 1meg
@@ -62,16 +89,19 @@ Rqa qa 0 1meg
 Rqb qb 0 1meg
 Rqg qg 0 1k
 
-XDUT inv on up_h up_hb a1 a2 b2 g2 qa qb qg k kb vgh vin vdd vndd vbst 0 core_trial
+XDUT inv on up_h up_hb a1 a2 b2 g2 qa qb qg k kb b1 set3 tie3 tie3_inv refresh3
++ vgh vin vdd vndd vneg vbst 0 core_trial
 
 .control
 set num_threads=1
-tran 0.1n 200n uic
+tran 0.1n 600n uic
 let s8_ron = v(a1)/i(Va1m)
 let s2_ron = (v(vin)-v(a2))/i(Va2m)
 let s5_ron = (v(vin)-v(b2))/i(Vb2m)
 let s7_ron = (v(a1)-v(vgh))/i(Va1m)
 let s7_vgs = v(xdut.gate_7)-v(a1)
+let s3_ron = v(b1)/i(Vb1m)
+let s3_vgs = v(xdut.gate_3)-v(b1)
 meas tran s8_ron_ohm find s8_ron at=90n
 meas tran s8_gate_v find v(xdut.gate_8) at=90n
 meas tran s2_ron_ohm find s2_ron at=90n
@@ -80,5 +110,8 @@ meas tran s5_gate_v find v(xdut.gate_5) at=90n
 meas tran s7_ron_ohm find s7_ron at=195n
 meas tran s7_vgs_v find s7_vgs at=195n
 meas tran s7_well_v find v(xdut.well_7) at=195n
+meas tran s3_ron_ohm find s3_ron at=595n
+meas tran s3_vgs_v find s3_vgs at=595n
+meas tran s3_well_v find v(xdut.well_3) at=595n
 .endc
 .end

@@ -1,0 +1,56 @@
+* Hamcap pmos switches on a floating driver (S1 to S4)
+
+* T1 is the terminal that moves with the stack, T2 the one that stays at
+* VIN (S1, S2) or VSS (S3, S4). TIE (late phase) and TIE_INV (inverse),
+* both VBST level, tie the well to T2, and F is refreshed from RAIL after
+* the late tie. switch_float has its ties in the substrate, for T2 at VSS.
+
+.subckt switch_float T1 T2 W GATE SET TIE TIE_INV REFRESH RAIL VBST VSS wsw=400u ngsw=40 cb=10p wref=10u ngref=2 wtie=10u
+
+XW T1 T2 W well_select
+
+* 400 um: about 22 ohm at a Vgs of 2.03 V at ss_cold
+XS T1 GATE T2 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
+
+XD W F GATE open_b SET REFRESH RAIL VBST VSS float_driver cb={cb} wref={wref} ngref={ngref}
+
+* ties, late in the charge and through the inverse
+* In the inverse the other plate pulls T1 down by VIN within a nanosecond,
+* and the drain junction of the switch would drag the well below T2.
+XT W TIE T2 VSS sg13_hv_nmos w={wtie} l=0.6u ng=2
+XTI W TIE_INV T2 VSS sg13_hv_nmos w={wtie} l=0.6u ng=2
+
+* The opening gate takes about 1.6 pC from the well, which would pull it
+* 0.8 V below T2, so the well is held on T2 while the gate rises.
+* 100 um: about 90 ohm at ss_cold
+XTO W open_b T2 W sg13_hv_pmos w=100u l=0.5u ng=10
+
+* estimated n-well load, 0.3 fF per um of switch
+XWW W VSS cparasitic c={wsw*3e-10}
+.ends switch_float
+
+* As switch_float, with the ties in an isolated p-well on T2, for T2 at VIN
+.subckt switch_float_iso T1 T2 W GATE SET TIE TIE_INV REFRESH RAIL VBST VSS wsw=400u ngsw=40 cb=10p wref=10u ngref=2 wtie=10u
+
+XW T1 T2 W well_select
+
+* 400 um: about 22 ohm at a Vgs of 2.03 V at ss_cold
+XS T1 GATE T2 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
+
+XD W F GATE open_b SET REFRESH RAIL VBST VSS float_driver cb={cb} wref={wref} ngref={ngref}
+
+* ties, late in the charge and through the inverse
+* In the inverse the other plate pulls T1 down by VIN within a nanosecond,
+* and the drain junction of the switch would drag the well below T2.
+XT W TIE T2 T2 sg13_hv_nmos w={wtie} l=0.6u ng=2
+XTI W TIE_INV T2 T2 sg13_hv_nmos w={wtie} l=0.6u ng=2
+XIT T2 VBST VSS isolbox w=14u l=10u
+
+* The opening gate takes about 1.6 pC from the well, which would pull it
+* 0.8 V below T2, so the well is held on T2 while the gate rises.
+* 100 um: about 90 ohm at ss_cold
+XTO W open_b T2 W sg13_hv_pmos w=100u l=0.5u ng=10
+
+* estimated n-well load, 0.3 fF per um of switch
+XWW W VSS cparasitic c={wsw*3e-10}
+.ends switch_float_iso
