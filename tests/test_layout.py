@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -213,3 +214,37 @@ def test_dressing_of_short_and_lean_devices(tmp_path):
     for stripe in stripes:
         band = bands[stripe.net]
         assert band.y0 - 1e-6 <= stripe.y0 and stripe.y1 <= band.y1 + 1e-6
+
+
+def test_conditional_outside_the_drawn_cell_is_read(tmp_path):
+    text = READER_CASE + """
+.subckt spare A B
+.if (1 == 1)
+XA A B cap_cmim w=8u l=8u
+.endif
+.ends spare
+"""
+    ports, devices = read_cell("pair", cell_folder(tmp_path, text))
+    assert len(devices) == 5
+    with pytest.raises(SchematicError, match=".if inside .subckt spare"):
+        read_cell("spare", tmp_path)
+
+
+# planted layout fault
+
+FAULTS = Path(__file__).resolve().parent / "faults"
+
+
+@pytest.mark.parametrize("name", ["s3_gate_open"])
+def test_planted_fault_applies_to_a_copy(tmp_path, name):
+    patch = FAULTS / f"{name}.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "hamcap").mkdir()
+    script = tmp_path / "hamcap" / "layout.py"
+    script.write_text((root / "hamcap" / "layout.py").read_text())
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert script.read_text() != (root / "hamcap" / "layout.py").read_text()
+    compile(script.read_text(), str(script), "exec")
