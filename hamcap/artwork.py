@@ -446,6 +446,7 @@ class Floorplan:
         self.isolated = []    # (isosub net, Rect)
         self.blocks = {}      # name: box, for the record
         self.rings = []       # placed isolboxes
+        self.clearance = {}   # net: space its risers keep from other nets'
 
     # devices from the netlist
 
@@ -575,6 +576,12 @@ class Floorplan:
             raise LayoutError(f"riser of {net} at x = {x} finds {len(hits)} shape(s) to join")
         return self.trunk(net, x, min(rect.y0 for rect in hits), max(rect.y1 for rect in hits), width, layer)
 
+    def spacing(self, net, other):
+        """Space between risers of two nets: the kit's, or more where either net asks for it."""
+        if net == other:
+            return WIDE_SPACE
+        return max(WIDE_SPACE, self.clearance.get(net, 0.0), self.clearance.get(other, 0.0))
+
     def free_x(self, net, x0, x1, y0, y1, prefer=None, width=0.4, layer="Metal4"):
         """The x nearest prefer (default the middle) in x0..x1 at which a
         vertical wire from y0 to y1 keeps clear of every other net's shapes."""
@@ -585,7 +592,7 @@ class Floorplan:
             probe = Rect(layer, x - width / 2, y0, x + width / 2, y1)
             # A shape of the same net either overlaps the wire or keeps the
             # spacing too, since a narrower gap is a notch.
-            if all(probe.gap(other) >= WIDE_SPACE - 1e-6 or (other.net == net and probe.overlap(other))
+            if all(probe.gap(other) >= self.spacing(net, other.net) - 1e-6 or (other.net == net and probe.overlap(other))
                    for other in nearby):
                 return x
         raise LayoutError(f"no room for a {layer} wire of {net} between x = {x0:.2f} and {x1:.2f}, y = {y0:.2f} to {y1:.2f}")

@@ -577,7 +577,7 @@ def matched_pair(fp, first, second, x, y, width):
     return units
 
 
-def floating_switch(fp, x, y, name="xs3"):
+def floating_switch(fp, left, y, name="xs3"):
     """A pmos switch on its floating driver (switch_float). The driver's nmos
     stand in the isolated p-well on F, the long leak in a row of its own
     above the tie; the refresh switch has its own p-well on the rail, right
@@ -592,8 +592,14 @@ def floating_switch(fp, x, y, name="xs3"):
     vss = net("xt", "b")
     latch = part("xd.xl")
     first, second, store = f"{latch}.xcs", f"{latch}.xcr", f"{latch}.xcst"
+    keep = fp.passive(store, flip=True)
+    x = left + 1.6 + keep.width + 0.5
     nodes = [fp.device(first).terminals["plus"], fp.device(second).terminals["plus"]]
     nmos_names, long_names, pmos_names = driver_devices(fp, part, well, low, nodes)
+    # The latch flips only if the kick reaches its nodes, so their risers
+    # keep 0.4 um from other nets, as much as the single fingers allow.
+    for node in nodes:
+        fp.clearance[node] = 0.4
     nets = channel_nets(fp, nmos_names + long_names + pmos_names, well, low, nodes)
 
     # Single fingers take three risers, so their bands and gate bars reach
@@ -712,7 +718,6 @@ def floating_switch(fp, x, y, name="xs3"):
     unit = fp.passive(first, units=2, column=1, width=width)
     pair_y = levels[0] - 1.0 - 4 * unit.height - 3.0
     pair = matched_pair(fp, first, second, x - 0.5 - unit.width, pair_y, width)
-    keep = fp.passive(store, flip=True)
     keep = fp.place(keep, x - 0.5 - keep.width, levels[-1] + 1.5)
 
     # the local kick pair left of the coupling pair, its outputs on two
@@ -807,7 +812,7 @@ def core_trial(fp):
     guard, vin_strap = switch_in_guarded_well(fp, 0.0, block[3] + 2.6)
     iso = isolated_nmos(fp, guard[2] + WELL_TO_WELL, vin_strap.y0 - 0.05)
     s5 = s5_with_driver(fp, 0.0, max(guard[3], iso.box[3]) + 3.0)
-    s3 = floating_switch(fp, 185.0, 0.0)
+    s3 = floating_switch(fp, s7["box"][2] + 4.0, 4.0)
     fp.blocks.update({"S8 and its VBST shifter": block,
                       "coupling pair": (units[0].box[0], units[0].box[1], units[-1].box[2], units[-1].box[3]),
                       "S7 with its well, drivers and capacitors": s7["box"],
