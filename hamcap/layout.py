@@ -511,12 +511,12 @@ def channel_nets(fp, names, high, low, latch):
     return [low, None, latch[0], None, latch[1], None] + inner + [high]
 
 
-def kick_pair(fp, names, x, level):
-    """The driver's local VBST inverters, two columns: nmos on a substrate
-    tie, pmos in a VBST well above, gates and drains joined straight across
-    a channel of two tracks at y = level and level + TRACK. The first
-    inverter's output runs on the lower track to the second's gate.
-    Returns the box and the x of each output's riser."""
+def kick_pair(fp, names, right, level):
+    """The driver's local VBST inverters, two columns ending at x = right:
+    nmos on a substrate tie, pmos in a VBST well above, gates and drains
+    joined straight across a channel of two tracks at y = level and level +
+    TRACK. The first inverter's output runs on the lower track to the
+    second's gate. Returns the box and the x of each output's riser."""
     nmos = [fp.mos(name) for name in names if fp.device(name).model.endswith("nmos")]
     pmos = [fp.mos(name, sides=["bottom"], bands=[fp.device(name).terminals["d"], fp.device(name).terminals["s"]])
             for name in names if fp.device(name).model.endswith("pmos")]
@@ -528,6 +528,7 @@ def kick_pair(fp, names, x, level):
 
     n_top = level - 0.92
     p_bottom = max(level + TRACK + 0.2 + 0.24 + 0.48, n_top + WELL_TO_NMOS + 0.62)
+    x = right - 0.62 - sum(max(n.width, p.width) for n, p in zip(nmos, pmos)) - 1.0 * (len(nmos) - 1)
     columns, left = [], x
     for n, p in zip(nmos, pmos):
         placed_n = fp.put(n, left - n.box[0], n_top - n.layout["finger"])
@@ -583,9 +584,10 @@ def floating_switch(fp, left, y, name="xs3"):
     above the tie; the refresh switch has its own p-well on the rail, right
     of it. A channel over the ring carries the driver's nets up to the pmos
     row, which shares one n-well on W with the switch, its opening tie and
-    its well selector. The bootstrap capacitor lies over the whole block,
-    the latch's coupling pair and its store capacitor stand at its left and
-    the well ties on the substrate at its right."""
+    its well selector. The bootstrap capacitor lies above the switch, clear
+    of the driver. The latch's coupling pair (ABBA), its store capacitor and
+    the local kick pair stand at the left, the well ties on the substrate at
+    the right."""
     part, net = parts(fp, name)
     t1, gate, t2, well = (net("xs", terminal) for terminal in "dgsb")
     low, rail = net("xd.xrf", "d"), net("xd.xrf", "s")
@@ -647,15 +649,18 @@ def floating_switch(fp, left, y, name="xs3"):
         fp.join(low, [pin(group, low), metal3(low_tie)])
 
     # refresh switch in its own p-well on the rail, its top on the same line
-    riso = fp.place(fp.isolbox(part("xd.xisr"), turned=True), iso.box[2] + WELL_TO_WELL, top - 7.6 - 1.05)
+    riso = fp.place(fp.isolbox(part("xd.xisr"), turned=True), iso.box[2] + WELL_TO_WELL,
+                    top - refresh.layout["finger"] - 2.6 - 1.05)
     rx, ry, rx1, ry1 = riso.inside
+    if refresh.width + 2.4 > rx1 - rx or top + 2.3 > ry1:
+        raise LayoutError(f"{riso.name}: the refresh switch needs {refresh.width + 2.4:.1f} by "
+                          f"{refresh.layout['finger'] + 4.9:.1f} um inside, the isolbox gives {rx1 - rx:.1f} by {ry1 - ry:.1f}")
     rail_tie = fp.place(fp.tie("ptap1", rx1 - rx - 1.4, 1.0, rail), rx + 0.7, ry + 0.7)
     placed_r = fp.put(refresh, rx + 1.2, top - refresh.layout["finger"])
     foot = pin(placed_r, rail)
     fp.wire(rail, "Metal3", foot.x0, rail_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
     if riso.ring_net != vss:
         raise LayoutError(f"{riso.name}: its ring is drawn on {vss}, not on {riso.ring_net}")
-    fp.wire(vss, "Metal4", riso.box[0] + 0.3, riso.box[1] + 0.05, riso.box[2] - 0.3, riso.box[1] + 0.95)
 
     # pmos row one well gap above the isolated well, its tie above it
     levels = [top + 0.92 + i * TRACK for i in range(len(nets))]
@@ -701,6 +706,10 @@ def floating_switch(fp, left, y, name="xs3"):
         bar = pin(group, group.devices[0][0].terminals["g"])
         fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
 
+    # the refresh switch's ring to the ties' substrate tie, along its own strip
+    strip = pin(riso, vss)
+    bus(fp, vss, [(strip, strip.x1 - 0.3), (metal3(vss_tie), None)], (strip.y0 + strip.y1) / 2)
+
     # switch terminals up to two tracks over the switch row, four risers on each band
     upper = [switch_top + 0.45 + i * TRACK for i in range(2)]
     a, b = placed_s
@@ -725,7 +734,7 @@ def floating_switch(fp, left, y, name="xs3"):
     kick, kick_b = (fp.device(name).terminals["minus"] for name in (first, second))
     kick_level = pin(pair[1], kick_b).y1 + 0.6
     kickers = [name for name in fp.netlist if name.startswith(part("xd.xk"))]
-    kick_box, kick_risers = kick_pair(fp, kickers, pair[0].box[0] - 2.0 - 8.0, kick_level)
+    kick_box, kick_risers = kick_pair(fp, kickers, pair[0].box[0] - 2.0, kick_level)
     for net, unit, level in ((kick_b, pair[1], kick_level), (kick, pair[0], kick_level + TRACK)):
         plate = pin(unit, net)
         fp.track(net, level, kick_risers[net] - 0.2, (plate.x0 + plate.x1) / 2 + 0.2)
