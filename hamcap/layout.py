@@ -504,11 +504,12 @@ def driver_devices(fp, part, high, low, latch):
 
 
 def channel_nets(fp, names, high, low, latch):
-    """The nets of the driver's devices, one a track: F lowest, then each
-    latch node with an empty track on either side, W highest."""
+    """The nets of the driver's devices, one a track: F lowest but for an
+    empty track over the gate bars, then each latch node with an empty
+    track on either side, W highest."""
     nets = list(dict.fromkeys(fp.device(name).terminals[terminal] for name in names for terminal in "dgs"))
     inner = [net for net in nets if net not in (high, low, *latch)]
-    return [low, None, latch[0], None, latch[1], None] + inner + [high]
+    return [None, low, None, latch[0], None, latch[1], None] + inner + [high]
 
 
 def kick_pair(fp, names, right, level):
@@ -725,7 +726,7 @@ def floating_switch(fp, left, y, name="xs3"):
     area = um(fp.device(first).params["w"]) * um(fp.device(first).params["l"])
     width = snap(math.sqrt(area / 2))
     unit = fp.passive(first, units=2, column=1, width=width)
-    pair_y = levels[0] - 1.0 - 4 * unit.height - 3.0
+    pair_y = levels[1] - 1.0 - 4 * unit.height - 3.0
     pair = matched_pair(fp, first, second, x - 0.5 - unit.width, pair_y, width)
     keep = fp.place(keep, x - 0.5 - keep.width, levels[-1] + 1.5)
 
