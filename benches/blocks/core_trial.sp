@@ -69,8 +69,10 @@ Vref3 ref3_source 0 pwl(0 0 500n 0 501n {-vbst} 515n {-vbst} 516n 0)
 XRref3 ref3_source refresh3 0 rppd w=10u l=2u
 
 * VNEG stands in for the negative rail, which is not in this bench: a source
-* through about 10 ohm of rppd and a 20 pF reservoir. A faster start pulls
-* the well below ground through the bootstrap capacitor, and the run stalls.
+* through about 10 ohm of rppd and a 20 pF reservoir. It comes up over
+* 400 ns. With 80 ns the bootstrap capacitor pulled the well 0.18 V below
+* ground (ff_hot), and the runs at ss_hot and ff_hot stopped on a time step
+* too small.
 Vneg vneg_source 0 pwl(0 0 400n {-vbst})
 XRneg vneg_source vneg 0 rppd w=20u l=0.5u
 XCneg vneg 0 cap_cmim w=115u l=115u
