@@ -740,10 +740,10 @@ def floating_switch(fp, left, y, name="xs3"):
         plate = pin(unit, net)
         fp.track(net, level, kick_risers[net] - 0.2, (plate.x0 + plate.x1) / 2 + 0.2)
 
-    # Bootstrap capacitor above the switch, clear of the driver: its bottom
-    # plate (F) over the latch added about 20 fF to each latch node, and the
-    # latch no longer flipped. Its bottom plate's pad lies left of
-    # everything, its top plate's right of everything.
+    # Bootstrap capacitor above the switch, clear of the driver. Drawn over
+    # the driver, its bottom plate (F) added 15 fF to one latch node and
+    # 5 fF to the other. Its bottom plate's pad lies left of everything,
+    # its top plate's right of everything.
     cap_left = min(kick_box[0], keep.box[0]) - 1.6
     content = max(riso.box[2], vss_tie.box[2], well_right)
     boot = fp.device(part("xd.xcb"))
