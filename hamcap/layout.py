@@ -872,7 +872,7 @@ def main(argv=None):
     except (LayoutError, SchematicError) as error:
         sys.exit(f"layout: {error}")
     x0, y0, x1, y1 = fp.area()
-    print(f"{args.cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(fp.netlist)} devices")
+    print(f"{args.cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {len(fp.netlist)} devices")
     for name, (x0, y0, x1, y1) in fp.blocks.items():
         print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
