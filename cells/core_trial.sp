@@ -34,11 +34,10 @@ XQISO q_well VIN VSS isolbox w=12u l=13u
 XS3 B1 VSS well_3 gate_3 SET3 TIE3 TIE3_INV REFRESH3 VNEG VBST VSS switch_float_trial
 .ends core_trial
 
-* Trial copies of switch_float and float_driver whose isolated p-wells hold
-* their devices: the leak's 40 um gate does not fit the 24 by 14 um well on
-* F, nor the refresh switch's 5 um fingers the 8 by 8 um well on the rail.
-* Otherwise equal to the cells.
-.subckt switch_float_trial T1 T2 W GATE SET TIE TIE_INV REFRESH RAIL VBST VSS wsw=400u ngsw=40 cb=10p wref=10u ngref=2 wtie=10u
+* Trial copies of switch_float and float_driver with an isolated p-well on F
+* that holds its devices: the leak's 40 um gate does not fit the cell's 24 by
+* 14 um well. Otherwise equal to the cells.
+.subckt switch_float_trial T1 T2 W GATE SET TIE TIE_INV REFRESH RAIL VBST VSS wsw=400u ngsw=40 cb=10p wref=3u ngref=1 wtie=20u
 
 XW T1 T2 W well_select
 
@@ -48,9 +47,17 @@ XS T1 GATE T2 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
 XD W F GATE open_b SET REFRESH RAIL VBST VSS float_driver_trial cb={cb} wref={wref} ngref={ngref}
 
 * ties, late in the charge and through the inverse
+* The first refresh after power-up moves about 22 pC, so the refresh is
+* kept narrow and the tie wide, to hold the well within 0.1 V of T2.
 * In the inverse the other plate pulls T1 down by VIN within a nanosecond,
 * and the drain junction of the switch would drag the well below T2.
-XT W TIE T2 VSS sg13_hv_nmos w={wtie} l=0.6u ng=2
+* The late tie lets go about 2 ns after TIE falls, after the refresh,
+* whose chain into the rail is slower than TIE.
+XTE1 tie_b TIE VBST VBST sg13_hv_pmos w=1u l=0.45u
+XTE2 tie_b TIE VSS VSS sg13_hv_nmos w=1u l=0.45u
+XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=4u l=0.45u
+XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.5u l=2u
+XT W tie_on T2 VSS sg13_hv_nmos w={wtie} l=0.6u ng=2
 XTI W TIE_INV T2 VSS sg13_hv_nmos w={wtie} l=0.6u ng=2
 
 * The opening gate takes about 1.6 pC from the well, which would pull it
@@ -96,7 +103,7 @@ XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 
 * refresh switch, isolated p-well on the rail
 XRF F REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
-XISR RAIL VSS VSS isolbox w=8u l=12u
+XISR RAIL VSS VSS isolbox w=8u l=8u
 
 * estimated wire loads, bottom plate of the bootstrap capacitor on F
 XWF F VSS cparasitic c={0.006*cb+10f}

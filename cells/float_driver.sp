@@ -37,6 +37,11 @@ XP1 XB A HIGH HIGH sg13_hv_pmos w={win} l=0.5u
 XP2 X AB HIGH HIGH sg13_hv_pmos w={win} l=0.5u
 XN1 XB X LOW LOW sg13_hv_nmos w={wload} l={lload}
 XN2 X XB LOW LOW sg13_hv_nmos w={wload} l={lload}
+* The inputs swing less than HIGH to LOW, so while the supply first comes
+* up the loads regenerate before the inputs can hold the pair. These
+* capacitors make it wake with X on LOW.
+XCW1 X LOW cap_cmim w=3.65u l=3.65u
+XCW2 XB HIGH cap_cmim w=3.65u l=3.65u
 .ends float_shift
 
 * As float_shift, with each output kicked by its own input for speed
@@ -47,6 +52,8 @@ XN1 XB X LOW LOW sg13_hv_nmos w={wload} l={lload}
 XN2 X XB LOW LOW sg13_hv_nmos w={wload} l={lload}
 XK1 X A cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
 XK2 XB AB cap_cmim w={sqrt(ck/1.5e-3)} l={sqrt(ck/1.5e-3)}
+XCW1 X LOW cap_cmim w=3.65u l=3.65u
+XCW2 XB HIGH cap_cmim w=3.65u l=3.65u
 .ends float_shift_kick
 
 * Driver for a floating supply up to 2.4 V (S1 to S4). GATE is F while SET
@@ -95,15 +102,15 @@ XWG GATE VSS cparasitic c=40f
 .ends float_driver
 
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
-* a latch across 3.2 V, so the latch sits on W and a node MID two nmos
-* thresholds above F, and a DC shifter brings its state down to F.
-.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 cc=45f casc=1
+* a latch across 3.2 V, so the latch sits on W and a node MID an nmos
+* threshold above F, and a DC shifter brings its state down to F.
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 wcas=6u ngcas=2 cc=90f
 
-* MID, about 1.6 V above F
+* MID, one nmos threshold above F, so that the latch still spans more
+* than a volt after the bootstrap capacitor has given up two closings
 * 0.4 uA from W; the capacitor to W carries MID through the well edges
 XMB mid F W W sg13_hv_pmos w=0.3u l=20u
-XMD1 mid mid mid_d F sg13_hv_nmos w=1u l=0.6u
-XMD2 mid_d mid_d F F sg13_hv_nmos w=1u l=0.6u
+XMD mid mid F F sg13_hv_nmos w=1u l=0.6u
 XMC W mid cap_cmim w=11.5u l=11.5u
 
 * local kick pair, VBST level, so that both coupling capacitors move
@@ -129,6 +136,9 @@ XISO F W VSS isolbox w=24u l=14u
 * sits at MID while open, so the pull-down on B is kept weak
 XOP1 open_p in W W sg13_hv_pmos w=8u l=0.5u
 XOP2 opening GATE open_p W sg13_hv_pmos w=8u l=0.5u
+* open_p floats once IN rises, and the edge coupled through XOP1 would
+* lift it a diode above W, 3.5 V from OPENING
+XCOP open_p W cap_cmim w=2.6u l=2.6u
 XON1 opening b F F sg13_hv_nmos w=0.3u l=6u
 XON2 opening GATE F F sg13_hv_nmos w=1u l=0.6u
 * drives about 0.3 pF of tie gate within half a nanosecond
@@ -137,17 +147,15 @@ XOBN OPEN_B opening F F sg13_hv_nmos w=8u l=0.6u ng=2
 
 XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 
-* refresh switch. If the supply is first refreshed in the inverse (S6),
-* F sits at W before that, and W reaches 2 VIN in step-up, more than
-* 3.3 V above VG9, so with CASC=1 a cascode gated from VSS in its own
-* p-well keeps the rail-side device below 2.6 V.
-.if (casc == 1)
+* refresh switch, cascoded. Until the first refresh F sits at W, which is
+* above VSS (S6 reaches 2 VIN in step-up if its first refresh comes in an
+* inverse), so a single device would see more than 3.3 V from VG9. The
+* cascode, gated from VSS in its own p-well, keeps the rail-side device
+* below 2.6 V. In saturation it also limits the current of the first
+* refresh after power-up, which the well tie must carry.
 XRF ref_mid REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
-XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wref} l=0.6u ng={ngref}
+XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wcas} l=0.6u ng={ngcas}
 XISC ref_mid VSS VSS isolbox w=8u l=8u
-.else
-XRF F REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
-.endif
 XISR RAIL VSS VSS isolbox w=8u l=8u
 
 XWF F VSS cparasitic c={0.006*cb+10f}

@@ -312,7 +312,9 @@ def cap(library, device, units=1, column=0, flip=False, width=None):
     the same area."""
     area = um(device.params["w"]) * um(device.params["l"])
     width = snap(width) if width else um(device.params["w"])
-    length = snap(area / units / width)
+    # an even number of grid steps keeps the plate's middle, and so the
+    # TopVia1 on it, on the grid (TV1.a)
+    length = round(round(area / units / width / (2 * GRID)) * 2 * GRID, 4)
     key = library.request("cmim", w=si(width), l=si(length))
     top, bottom = device.terminals["plus"], device.terminals["minus"]
     group = Group(device.name, kind="cap_cmim", cells=[(key, 0, 0, 0)])

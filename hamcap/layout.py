@@ -512,12 +512,14 @@ def channel_nets(fp, names, high, low, latch):
     return [None, low, None, latch[0], None, latch[1], None] + inner + [high]
 
 
-def kick_pair(fp, names, right, level):
-    """The driver's local VBST inverters, two columns ending at x = right:
+def kick_pair(fp, names, right=None, level=None, bottom=None, left=None):
+    """Two VBST inverters in a chain, in two columns ending at x = right (or
+    their well starting at x = left):
     nmos on a substrate tie, pmos in a VBST well above, gates and drains
     joined straight across a channel of two tracks at y = level and level +
-    TRACK. The first inverter's output runs on the lower track to the
-    second's gate. Returns the box and the x of each output's riser."""
+    TRACK, or with the substrate tie's bottom at y = bottom. The first
+    inverter's output runs on the lower track to the second's gate.
+    Returns the box, the x of each output's riser and the placed columns."""
     nmos = [fp.mos(name) for name in names if fp.device(name).model.endswith("nmos")]
     pmos = [fp.mos(name, sides=["bottom"], bands=[fp.device(name).terminals["d"], fp.device(name).terminals["s"]])
             for name in names if fp.device(name).model.endswith("pmos")]
@@ -526,10 +528,12 @@ def kick_pair(fp, names, right, level):
     if gates != [group.devices[0][0].terminals["g"] for group in pmos] or len(gates) != 2:
         raise LayoutError(f"{names[0]}: the kick pair's nmos and pmos do not pair up")
     vss, vbst = nmos[0].devices[0][0].terminals["s"], pmos[0].devices[0][0].terminals["s"]
+    if level is None:
+        level = bottom + 1.6 + max(n.layout["finger"] - n.box[1] for n in nmos) + 0.92
 
     n_top = level - 0.92
     p_bottom = max(level + TRACK + 0.2 + 0.24 + 0.48, n_top + WELL_TO_NMOS + 0.62)
-    x = right - 0.62 - sum(max(n.width, p.width) for n, p in zip(nmos, pmos)) - 1.0 * (len(nmos) - 1)
+    x = left + 0.62 if right is None else right - 0.62 - sum(max(n.width, p.width) for n, p in zip(nmos, pmos)) - 1.0 * (len(nmos) - 1)
     columns, left = [], x
     for n, p in zip(nmos, pmos):
         placed_n = fp.put(n, left - n.box[0], n_top - n.layout["finger"])
@@ -541,8 +545,8 @@ def kick_pair(fp, names, right, level):
     vbst_tie = fp.place(fp.tie("ntap1", right - x, 1.0, vbst), x, max(group.box[3] for _, group in columns) + 0.3)
     fp.well(vbst, x - 0.62, p_bottom - 0.62, right + 0.62, vbst_tie.box[3])
 
-    risers = {}
-    for placed_n, placed_p in columns:
+    risers, gate_risers = {}, []
+    for track, (placed_n, placed_p) in zip((level, level + TRACK), columns):
         foot = pin(placed_n, vss)
         fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
         band = pin(placed_p, vbst, -1)
@@ -550,19 +554,20 @@ def kick_pair(fp, names, right, level):
         device = placed_n.devices[0][0]
         gate, out = device.terminals["g"], device.terminals["d"]
         bar = pin(placed_n, gate, -1)
-        risers.setdefault(gate, fp.join(gate, [bar, pin(placed_p, gate)], prefer=bar.x0)[0])
+        gate_risers += fp.join(gate, [bar, pin(placed_p, gate)], prefer=bar.x0)
         band = pin(placed_n, out)
-        risers[out] = fp.join(out, [band, pin(placed_p, out)], prefer=band.x1)[0]
-    fp.track(gates[1], level, risers[gates[1]] - 0.2, risers[gates[1]] + 0.2)
+        risers[out] = fp.join(out, [band, pin(placed_p, out)], track, prefer=band.x1)[0]
     first_out = columns[0][0].devices[0][0].terminals["d"]
-    fp.track(first_out, level, risers[first_out] - 0.2, risers[gates[1]] + 0.2)
+    if first_out != gates[1]:
+        raise LayoutError(f"{names[0]}: the first inverter does not drive the second")
+    fp.track(first_out, level, risers[first_out] - 0.2, gate_risers[1] + 0.2)
 
     bar = pin(columns[0][0], gates[0], -1)
     fp.label(gates[0], "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
     fp.label(vss, "Metal3", vss_tie.box[0] + 1.0, (vss_tie.box[1] + vss_tie.box[3]) / 2)
     fp.label(vbst, "Metal3", vbst_tie.box[0] + 1.0, (vbst_tie.box[1] + vbst_tie.box[3]) / 2)
     outputs = [group.devices[0][0].terminals["d"] for group, _ in columns]
-    return (x - 0.62, vss_tie.box[1], right + 0.62, vbst_tie.box[3]), {net: risers[net] for net in outputs}
+    return (x - 0.62, vss_tie.box[1], right + 0.62, vbst_tie.box[3]), {net: risers[net] for net in outputs}, columns
 
 
 def matched_pair(fp, first, second, x, y, width):
@@ -649,17 +654,19 @@ def floating_switch(fp, left, y, name="xs3"):
     for group in placed_n:
         fp.join(low, [pin(group, low), metal3(low_tie)])
 
-    # refresh switch in its own p-well on the rail, its top on the same line
+    # refresh switch in its own p-well on the rail, its tie at its right and
+    # its top on the same line
     riso = fp.place(fp.isolbox(part("xd.xisr"), turned=True), iso.box[2] + WELL_TO_WELL,
-                    top - refresh.layout["finger"] - 2.6 - 1.05)
+                    top - refresh.layout["finger"] + refresh.box[1] - 0.7 - 1.05)
     rx, ry, rx1, ry1 = riso.inside
-    if refresh.width + 2.4 > rx1 - rx or top + 2.3 > ry1:
-        raise LayoutError(f"{riso.name}: the refresh switch needs {refresh.width + 2.4:.1f} by "
-                          f"{refresh.layout['finger'] + 4.9:.1f} um inside, the isolbox gives {rx1 - rx:.1f} by {ry1 - ry:.1f}")
-    rail_tie = fp.place(fp.tie("ptap1", rx1 - rx - 1.4, 1.0, rail), rx + 0.7, ry + 0.7)
-    placed_r = fp.put(refresh, rx + 1.2, top - refresh.layout["finger"])
+    need = (0.7 + 1.0 + 0.6 + refresh.width + 0.7, refresh.height + 1.4)
+    if need[0] > rx1 - rx or need[1] > ry1 - ry:
+        raise LayoutError(f"{riso.name}: the refresh switch needs {need[0]:.1f} by {need[1]:.1f} um inside, "
+                          f"the isolbox gives {rx1 - rx:.1f} by {ry1 - ry:.1f}")
+    rail_tie = fp.place(fp.tie("ptap1", 1.0, ry1 - ry - 1.4, rail), rx1 - 1.7, ry + 0.7)
+    placed_r = fp.put(refresh, rx1 - 2.3 - refresh.box[2], top - refresh.layout["finger"])
     foot = pin(placed_r, rail)
-    fp.wire(rail, "Metal3", foot.x0, rail_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+    fp.wire(rail, "Metal3", foot.x1 - 0.1, foot.y0, rail_tie.box[0] + 0.5, foot.y1)
     if riso.ring_net != vss:
         raise LayoutError(f"{riso.name}: its ring is drawn on {vss}, not on {riso.ring_net}")
 
@@ -694,18 +701,30 @@ def floating_switch(fp, left, y, name="xs3"):
         fp.wire(well, "Metal3", band.x0, well_tie.box[3] - 0.5, band.x1, band.y0 + 0.1)
     fp.join(well, [pin(tie_o, well), metal3(well_tie)])
 
-    # well ties on the substrate right of the well, their drains on the well's tie
-    placed_t, left = [], well_right + 0.62 + WELL_TO_NMOS + 0.3
-    for group in ties:
-        placed_t.append(fp.put(group, left - group.box[0], well_tie.box[1] - 0.6 - group.box[3]))
-        left = placed_t[-1].box[2] + 1.0
-    vss_tie = fp.place(fp.tie("ptap1", left - 1.0 - placed_t[0].box[0], 1.0, vss),
+    # The late tie's delay chain stands right of the well, above the well's
+    # tie, with the late tie under its output; the inverse tie is at its left.
+    tie_level = (well_tie.box[1] + well_tie.box[3]) / 2
+    chain = [name for name in fp.netlist if name.startswith(part("xte"))]
+    chain_box, _, chain_columns = kick_pair(fp, chain, left=well_right + 0.62 + WELL_TO_WELL, bottom=tie_level + 0.8)
+    late = chain_columns[1][0]
+    tie_on = late.devices[0][0].terminals["d"]
+    ties.sort(key=lambda group: group.devices[0][0].terminals["g"] == tie_on)
+    placed_t, left = [], pin(late, tie_on).x1 + 0.6
+    for group in reversed(ties):
+        placed_t.insert(0, fp.put(group, left - group.box[2], well_tie.box[1] - 0.6 - group.box[3]))
+        left = placed_t[0].box[0] - 1.0
+    if placed_t[0].box[0] < well_right + 0.62 + WELL_TO_NMOS:
+        raise LayoutError(f"{name}: the well ties reach into the well")
+    vss_tie = fp.place(fp.tie("ptap1", placed_t[-1].box[2] - placed_t[0].box[0], 1.0, vss),
                        placed_t[0].box[0], min(group.box[1] for group in placed_t) - 1.6)
     for group in placed_t:
         foot = pin(group, vss)
         fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
         bar = pin(group, group.devices[0][0].terminals["g"])
-        fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+        if bar.net in fp.ports:
+            fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
+    bar = pin(placed_t[-1], tie_on)
+    fp.join(tie_on, [bar, pin(late, tie_on)], prefer=bar.x0)
 
     # the refresh switch's ring to the ties' substrate tie, along its own strip
     strip = pin(riso, vss)
@@ -735,7 +754,7 @@ def floating_switch(fp, left, y, name="xs3"):
     kick, kick_b = (fp.device(name).terminals["minus"] for name in (first, second))
     kick_level = pin(pair[1], kick_b).y1 + 0.6
     kickers = [name for name in fp.netlist if name.startswith(part("xd.xk"))]
-    kick_box, kick_risers = kick_pair(fp, kickers, pair[0].box[0] - 2.0, kick_level)
+    kick_box, kick_risers, _ = kick_pair(fp, kickers, pair[0].box[0] - 2.0, kick_level)
     for net, unit, level in ((kick_b, pair[1], kick_level), (kick, pair[0], kick_level + TRACK)):
         plate = pin(unit, net)
         fp.track(net, level, kick_risers[net] - 0.2, (plate.x0 + plate.x1) / 2 + 0.2)
@@ -745,7 +764,7 @@ def floating_switch(fp, left, y, name="xs3"):
     # 5 fF to the other. Its bottom plate's pad lies left of everything,
     # its top plate's right of everything.
     cap_left = min(kick_box[0], keep.box[0]) - 1.6
-    content = max(riso.box[2], vss_tie.box[2], well_right)
+    content = max(riso.box[2], vss_tie.box[2], well_right, chain_box[2])
     boot = fp.device(part("xd.xcb"))
     plate = content + 0.3 - (cap_left + 0.6) - 1.3
     units = math.ceil(um(boot.params["w"]) * um(boot.params["l"]) / MIM_AREA)
@@ -776,12 +795,13 @@ def floating_switch(fp, left, y, name="xs3"):
 
     # the ties' drains and the top plate along the well's tie
     bus(fp, well, [(metal3(well_tie), well_right)] + [(pin(group, well), None) for group in placed_t]
-        + [(pin(unit, well), None) for unit in bootstrap], (well_tie.box[1] + well_tie.box[3]) / 2)
+        + [(pin(unit, well), None) for unit in bootstrap], tie_level)
 
     bar = pin(placed_r, net_of(placed_r, "g"))
     fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
     for tie, supply in ((rail_tie, rail), (vss_tie, vss)):
-        fp.label(supply, "Metal3", tie.box[0] + 1.0, (tie.box[1] + tie.box[3]) / 2)
+        strip = metal3(tie)
+        fp.label(supply, "Metal3", (strip.x0 + strip.x1) / 2, (strip.y0 + strip.y1) / 2)
     return dict(box=(cap_left, min(pair[0].box[1], y), content + 0.3, bootstrap[-1].box[3]),
                 driver=(cap_left, min(pair[0].box[1], y), content + 0.3, upper[-1] + 0.2))
 

@@ -23,7 +23,7 @@ Rvgh vgh_source vgh 10
 * of S5's well and of S3's refresh well are put back here across the ports
 * that they join. S3's well on F joins only inner nets and is left out.
 XISO5 vndd vin 0 isolbox w=30u l=12u
-XISO3 vneg 0 0 isolbox w=8u l=12u
+XISO3 vneg 0 0 isolbox w=8u l=8u
 
 * S8 closes from 20 ns to 100 ns: INV through 50 ohm
 Vinv inv_source 0 pwl(0 0 20n 0 21n {vdd_logic} 100n {vdd_logic} 101n 0)
