@@ -512,7 +512,7 @@ def channel_nets(fp, names, high, low, latch):
     return [None, low, None, latch[0], None, latch[1], None] + inner + [high]
 
 
-def kick_pair(fp, names, right=None, level=None, bottom=None, left=None):
+def inverter_chain(fp, names, right=None, level=None, bottom=None, left=None):
     """Two VBST inverters in a chain, in two columns ending at x = right (or
     their well starting at x = left):
     nmos on a substrate tie, pmos in a VBST well above, gates and drains
@@ -592,8 +592,8 @@ def floating_switch(fp, left, y, name="xs3"):
     row, which shares one n-well on W with the switch, its opening tie and
     its well selector. The bootstrap capacitor lies above the switch, clear
     of the driver. The latch's coupling pair (ABBA), its store capacitor and
-    the local kick pair stand at the left, the well ties on the substrate at
-    the right."""
+    the local kick pair stand at the left, the well ties on the substrate
+    and the late tie's delay chain at the right."""
     part, net = parts(fp, name)
     t1, gate, t2, well = (net("xs", terminal) for terminal in "dgsb")
     low, rail = net("xd.xrf", "d"), net("xd.xrf", "s")
@@ -705,7 +705,7 @@ def floating_switch(fp, left, y, name="xs3"):
     # tie, with the late tie under its output; the inverse tie is at its left.
     tie_level = (well_tie.box[1] + well_tie.box[3]) / 2
     chain = [name for name in fp.netlist if name.startswith(part("xte"))]
-    chain_box, _, chain_columns = kick_pair(fp, chain, left=well_right + 0.62 + WELL_TO_WELL, bottom=tie_level + 0.8)
+    chain_box, _, chain_columns = inverter_chain(fp, chain, left=well_right + 0.62 + WELL_TO_WELL, bottom=tie_level + 0.8)
     late = chain_columns[1][0]
     tie_on = late.devices[0][0].terminals["d"]
     ties.sort(key=lambda group: group.devices[0][0].terminals["g"] == tie_on)
@@ -754,7 +754,7 @@ def floating_switch(fp, left, y, name="xs3"):
     kick, kick_b = (fp.device(name).terminals["minus"] for name in (first, second))
     kick_level = pin(pair[1], kick_b).y1 + 0.6
     kickers = [name for name in fp.netlist if name.startswith(part("xd.xk"))]
-    kick_box, kick_risers, _ = kick_pair(fp, kickers, pair[0].box[0] - 2.0, kick_level)
+    kick_box, kick_risers, _ = inverter_chain(fp, kickers, pair[0].box[0] - 2.0, kick_level)
     for net, unit, level in ((kick_b, pair[1], kick_level), (kick, pair[0], kick_level + TRACK)):
         plate = pin(unit, net)
         fp.track(net, level, kick_risers[net] - 0.2, (plate.x0 + plate.x1) / 2 + 0.2)
