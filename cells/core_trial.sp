@@ -47,11 +47,11 @@ XS T1 GATE T2 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}
 XD W F GATE open_b SET REFRESH RAIL VBST VSS float_driver_trial cb={cb} wref={wref} ngref={ngref}
 
 * ties, late in the charge and through the inverse
-* The first refresh after power-up moves about 22 pC, so the refresh is
-* kept narrow and the tie wide, to hold the well within 0.1 V of T2.
+* The first refresh after power-up charges the whole bootstrap capacitor,
+* so the refresh is kept narrow and the tie wide, to hold the well on T2.
 * In the inverse the other plate pulls T1 down by VIN within a nanosecond,
 * and the drain junction of the switch would drag the well below T2.
-* The late tie lets go about 2 ns after TIE falls, after the refresh,
+* The late tie lets go a few ns after TIE falls, after the refresh,
 * whose chain into the rail is slower than TIE.
 XTE1 tie_b TIE VBST VBST sg13_hv_pmos w=1u l=0.45u
 XTE2 tie_b TIE VSS VSS sg13_hv_nmos w=1u l=0.45u
