@@ -244,7 +244,7 @@ def dress(library, group):
                 group.add(via, x - 0.095, sum(PAD) / 2 - 0.095, x + 0.095, sum(PAD) / 2 + 0.095)
         _gate_bars(group, spec, polys, finger, left, right)
         (bx0, by0), (bx1, by1) = cell.bounding_box()
-        group.box = (snap(min(bx0, xs[0] - 0.3)), PAD[0], snap(max(bx1, xs[-1] + 0.3)), snap(finger + GATE_BAR[1]))
+        group.box = (snap(min(bx0, xs[0] - 0.3, left)), PAD[0], snap(max(bx1, xs[-1] + 0.3, right)), snap(finger + GATE_BAR[1]))
         return
 
     # stripes to Metal2
@@ -303,13 +303,18 @@ def _gate_bars(group, spec, polys, finger, left, right):
         group.add("Metal3", left, span(GATE_BAR)[0], right, span(GATE_BAR)[1], net)
 
 
-def cap(library, device, units=1, column=0, flip=False):
+def cap(library, device, units=1, column=0, flip=False, width=None):
     """One of units equal parts of a cap_cmim, both plates brought down to
     Metal3 pads: the bottom plate's under its left edge, the top plate's
     beside its right edge, or the other way round when flipped. column moves
     both pads 2.3 um inwards, so that the risers of two interleaved
-    capacitors pass each other."""
-    width, length = um(device.params["w"]), snap(um(device.params["l"]) / units)
+    capacitors pass each other. width reshapes each part to that width at
+    the same area."""
+    area = um(device.params["w"]) * um(device.params["l"])
+    width = snap(width) if width else um(device.params["w"])
+    # an even number of grid steps keeps the plate's middle, and so the
+    # TopVia1 on it, on the grid (TV1.a)
+    length = round(round(area / units / width / (2 * GRID)) * 2 * GRID, 4)
     key = library.request("cmim", w=si(width), l=si(length))
     top, bottom = device.terminals["plus"], device.terminals["minus"]
     group = Group(device.name, kind="cap_cmim", cells=[(key, 0, 0, 0)])
@@ -443,6 +448,7 @@ class Floorplan:
         self.isolated = []    # (isosub net, Rect)
         self.blocks = {}      # name: box, for the record
         self.rings = []       # placed isolboxes
+        self.clearance = {}   # net: space its risers keep from other nets'
 
     # devices from the netlist
 
@@ -457,11 +463,11 @@ class Floorplan:
     def tie(self, kind, width, height, net):
         return tie(self.library, kind, width, height, net)
 
-    def passive(self, name, units=1, column=0, flip=False):
+    def passive(self, name, units=1, column=0, flip=False, width=None):
         """A MIM capacitor (or one of its units) or a poly resistor of the netlist."""
         device = self.device(name)
         if device.model == "cap_cmim":
-            return cap(self.library, device, units, column, flip)
+            return cap(self.library, device, units, column, flip, width)
         return resistor(self.library, device)
 
     def isolbox(self, name, turned=False):
@@ -572,6 +578,12 @@ class Floorplan:
             raise LayoutError(f"riser of {net} at x = {x} finds {len(hits)} shape(s) to join")
         return self.trunk(net, x, min(rect.y0 for rect in hits), max(rect.y1 for rect in hits), width, layer)
 
+    def spacing(self, net, other):
+        """Space between risers of two nets: the kit's, or more where either net asks for it."""
+        if net == other:
+            return WIDE_SPACE
+        return max(WIDE_SPACE, self.clearance.get(net, 0.0), self.clearance.get(other, 0.0))
+
     def free_x(self, net, x0, x1, y0, y1, prefer=None, width=0.4, layer="Metal4"):
         """The x nearest prefer (default the middle) in x0..x1 at which a
         vertical wire from y0 to y1 keeps clear of every other net's shapes."""
@@ -582,7 +594,7 @@ class Floorplan:
             probe = Rect(layer, x - width / 2, y0, x + width / 2, y1)
             # A shape of the same net either overlaps the wire or keeps the
             # spacing too, since a narrower gap is a notch.
-            if all(probe.gap(other) >= WIDE_SPACE - 1e-6 or (other.net == net and probe.overlap(other))
+            if all(probe.gap(other) >= self.spacing(net, other.net) - 1e-6 or (other.net == net and probe.overlap(other))
                    for other in nearby):
                 return x
         raise LayoutError(f"no room for a {layer} wire of {net} between x = {x0:.2f} and {x1:.2f}, y = {y0:.2f} to {y1:.2f}")
