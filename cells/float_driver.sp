@@ -24,7 +24,8 @@ XBP b a W W sg13_hv_pmos w=4u l=0.5u
 XBN b a F F sg13_hv_nmos w=2u l=0.6u
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
 XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
-XISO F W VSS isolbox w=24u l=14u
+* isolated p-well on F, sized for the latch's 0.3/40 um leak in one row
+XISO F W VSS isolbox w=46u l=16u
 
 * opening detector, NOR of IN and GATE
 XOP1 open_p in W W sg13_hv_pmos w=4u l=0.5u
