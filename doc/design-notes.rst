@@ -1,14 +1,198 @@
 Design notes
 ============
 
-These notes keep what went wrong on the way to the first cut, why, and what
-was changed. Each figure names the run that made it. Unless a note says
-otherwise, runs are the whole pump (benches/pump.sp) on the schematic at tt,
-VIN 1.0 V, VDD 1.2 V and full load, run by hand with ngspice 45 and one
-thread.
+These notes keep what went wrong on the way, why, and what was changed.
+Each figure names the run that made it. Block figures come from ``make
+block-NAME CORNER=...`` on the schematic, whole-pump figures from ``make
+run-pump`` or ``make run-rise`` or from the sign-off run named with them,
+all with ngspice 45 and one thread. The revised gate drive comes first; the
+first cut's notes follow it.
 
-Changes to the plan
--------------------
+Revised gate drive
+------------------
+
+The notes below follow the revision of the plan around floating drivers
+(architecture, sections Rails and Switches and gate drive). Block figures
+come from ``make block-NAME CORNER=...`` on the schematic, whole-pump figures
+from ``make run-pump`` or from the sign-off run named with them.
+
+Settled figures
+   hamcap/measure.py takes the means of the last two whole 0.4 us windows
+   (two refresh periods each) and refuses every settled figure when either
+   rail moved by more than 2 mV between them. The bound is about a tenth of
+   the margin that the budget leaves on VGH at ss_cold, and at the first
+   cut's time constants (near 0.6 us) a rail that passes it is within about
+   3 mV of its final value. tests/test_measure.py holds the rule to an
+   ideal-RC rail that has not settled (refused) and to one that has (its
+   known mean and 10 % rise time).
+
+Phase generator with fewer edges
+   The six- and ten-stage delay chains of the first cut made about half the
+   pump deck's CPU time, because every stage edge forces a small time step.
+   Four stages a chain with longer channels (``lchain`` 1.25 um, the late
+   chains 1.85 um and tapped after two stages) give the same gaps. Logic
+   alone (phase_gen and the sequencer, 1.55 us, trap with a 1 ns largest
+   step) fell from 43 s to 24 s of CPU. Gap between charge and transfer and
+   late delay, in ns: tt 3.65 and 3.94, ss_cold 4.01 and 3.99, ss_hot 5.37
+   and 5.75, ff_hot 3.49 and 4.02.
+
+S5 from a static driver
+   S5's well never leaves VIN, so its gate needs no floating supply. A
+   static shifter between VIN and VNDD drives the 400 um switch to VNDD,
+   for a Vgs of -(VIN + VDD). Its pull-ups see only VIN of drive and are
+   40 um against 0.3/3 um latch devices (``make block-s5_drive``): at
+   ss_cold S5 closes in 6.9 ns and opens in 2.4 ns with Vgs -2.03 V, at
+   ff_hot 6.3 and 1.5 ns with -2.37 V. Only the opening races the charge
+   phase.
+
+Initial conditions on capacitors
+   An ``.ic`` on a node leaves the inner node of the kit's cap_cmim at zero,
+   and the first time step then fails. The pump deck therefore hands its
+   starting levels to the capacitor arrays as an ``ic`` parameter.
+
+Conditionals in cells
+   The sign-off copies each cell with its ``.if``, ``.else`` and ``.endif``
+   lines removed, so both branches end up in the netlist. No cell uses
+   ``.if``. Variants are subcircuits of their own (for example
+   switch_float and switch_float_iso).
+
+Isolated wells and the time step
+   The isolbox diodes stop the solver ("timestep too small", or a run that
+   crawls at femtosecond steps) whenever an isolated p-well or its ring is
+   driven a diode beyond its neighbour, even briefly. On the first cut's
+   whole pump (tt, VIN 0.95 V) gmin, rshunt, abstol, itl4, xmu and gear did
+   not help, while trap with ``chgtol=1e-15`` and a 1 ns largest step ran.
+   Every stall that was traced came from a node pushed beyond its rail
+   through a coupling capacitor or a well below its terminal, and was fixed
+   in the circuit.
+
+Solver for the whole pump
+   The sequencer's flip-flops decide how the whole pump must be integrated.
+   Its bench (phase_gen and the synthesised sequencer, 1.55 us at tt, twelve
+   transfers) counts transfers that do not alternate:
+
+   ====================================  ==================  ========
+   Method and largest step               Alternation errors  CPU (s)
+   ====================================  ==================  ========
+   trap, 1 ns                            5                   17.8
+   trap, 0.5 ns                          5                   23.6
+   trap, 0.2 ns                          0                   36.7
+   trap, reltol 1e-4, 1 ns               0                   48.4
+   gear, 1 ns                            0                   29.9
+   gear, 0.2 ns                          0                   44.9
+   gear, trtol 20, 1 ns                  0                   5.0
+   ====================================  ==================  ========
+
+   In the whole pump with trap at 1 ns the sequencer gave three step-ups
+   for every inverse. Gear with a truncation tolerance of 20 stopped the
+   solver at 133 ns on an isolated-well diode of the VNDD rail, so the pump
+   and rise decks run gear at its default tolerance (7) with a 1 ns largest
+   step. The floating-driver and VG9 benches set their own tolerance of 7,
+   because at 20 a kicked latch failed to flip (S9 at ss_cold).
+
+Bandgap inside the pump
+   Started with VBST already at its level (a capacitor initial condition),
+   the bandgap's npn stopped the solver at 27 ns, so the pump deck lets VBST
+   come up from zero with the supplies. Even so, at tt the npn stopped the
+   solver again at 0.77 us.
+
+Floating drivers
+   Each pmos switch whose well moves (S1 to S4, S6, S9) has an inverter
+   between its well W and a bootstrap node F, fed by a latch on the same
+   supply that is flipped through small coupling capacitors and bleeds to
+   the open state. F is refreshed from its rail (VNDD for S1 and S2, VNEG
+   for S3 and S4, VG9 for S6 and S9) only while W sits at its low level, and
+   a well tie on the late phase puts W exactly on that level first. The 3.2 V
+   driver of S6 and S9 cannot flip its latch with a VBST kick across the
+   whole supply, so its latch spans W to a node MID above F and a DC shifter
+   brings the state down to F. Figures from ``make block-float_s1``,
+   ``block-float_s3``, ``block-float_s6`` and ``block-float_s9`` (schematic,
+   the switch in a stand-in of its loop, rails from sources through a
+   resistor and their reservoir), tt / ss_cold / ss_hot / ff_hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - S1
+        - S3
+      * - closed Vgs after inverse (V)
+        - -2.190 / -2.008 / -1.976 / -2.361
+        - -2.185 / -2.023 / -1.992 / -2.346
+      * - closed Vgs after step-up (V)
+        - -2.189 / -2.006 / -1.979 / -2.361
+        - -2.185 / -2.023 / -1.990 / -2.345
+      * - VB less the closed Vgs after step-up (V)
+        - 0.010 / 0.023 / 0.050 / 0.009
+        - 0.015 / 0.007 / 0.039 / 0.025
+      * - bootstrap droop over a closing (V)
+        - 0.101 / 0.045 / 0.013 / 0.119
+        - 0.101 / 0.043 / 0.011 / 0.115
+      * - well against its tie terminal (V)
+        - -0.005 / -0.011 / -0.021 / -0.004
+        - -0.002 / -0.001 / -0.005 / -0.003
+      * - rail charge per closing (pC)
+        - VNDD 2.94 / 2.46 / 2.57 / 3.47
+        - VNEG 2.94 / 2.48 / 2.50 / 3.45
+      * - largest terminal pair in the cell (V)
+        - 2.95 / 2.94 / 3.01 / 3.10
+        - 2.95 / 2.61 / 2.69 / 3.23
+
+   S9's gate at the end of the inverse is -3.187 / -3.193 / -3.173 / -3.179 V
+   and S6's closed Vgs in step-up -2.830 / -2.832 / -2.726 / -2.806 V. Both
+   close 6 to 9 ns after their phase edge, on the slow edge of the shifter,
+   and the largest terminal pair inside the 3.2 V driver reaches 3.47 V
+   (S9, ss_cold), the shifter's input pmos from the latch node to its drain.
+
+Refresh shifters waking on
+   In the S9 bench at tt the VNDD-to-VNEG shifter of S9's refresh woke with
+   its output at VSS while the rails ramped, because its inputs swing only
+   VNDD while its loads see VNEG, and x_b, with the larger gate load, fell
+   first. The refresh then pulled F to -0.87 V and the well to -0.68 V, and
+   the run crawled at 406 ns. 20 fF capacitors in float_shift, from x to its
+   low rail and from x_b to its high rail, make every shifter wake off, and
+   the same capacitors make the 3.2 V driver wake open.
+
+First refresh pulling the well below ground
+   The first refresh after power-up charges the whole bootstrap capacitor.
+   With 30 pF, an 8 um refresh and a 4 um tie, S9's well went to -0.70 V at
+   ff_hot and the solver stopped. With 10 pF, a 3 um cascode and a 20 um tie
+   the well stays within 0.12 V of ground. S3 showed the same at ff_hot and
+   now has a 3 um refresh and a 20 um tie (2 um left VB 60 mV short).
+
+Tie letting go before the refresh
+   The late tie turned off about 0.5 ns before the refresh, whose chain into
+   VG9 or VNEG is slower, and a refresh still running pulled the well
+   negative until the solver stopped (447 ns, S9 at tt and ff_hot). Each late
+   tie is now driven through a stage with a slow pull-down, so it lets go a
+   few nanoseconds after the phase falls.
+
+Latch span and kick of the 3.2 V driver
+   With MID two nmos thresholds above F the latch spanned only 1.1 V and S6
+   closed about 25 ns late in the inverse at tt. With one threshold a 45 fF
+   kick no longer flipped the latch, 90 fF flipped it except at ss_hot, and
+   150 fF flips it at every corner. The flip margin is thin: with a
+   truncation tolerance of 20 S9 stayed open at ss_cold, so the driver
+   benches set their own tolerance of 7.
+
+S6 closed Vgs in step-up (three attempts)
+   S6 closes in step-up with its refresh off, because W is at 2 VIN, and its
+   15 pF bootstrap capacitor loses 0.24 V, so the closed Vgs is -2.80 to
+   -2.83 V against a target of -3.1 V. 30 pF with the 4 um refresh (tt) left
+   VB at 2.53 V before the inverse. 30 pF with an 8 um refresh and a 3 um
+   cascode (ss_cold) halved the droop to 0.115 V, but the refresh did not
+   finish within the inverse and Vgs stayed at -2.81 V. 300 um in place of
+   440 um (ss_cold) gave -2.89 V. A bootstrap capacitor above about 16 pF
+   also breaks the 0.1 pF limit on a floating supply's capacitance to ground.
+
+
+First cut
+---------
+
+The sections below describe the first cut, before the revision.
+
+First cut: changes to the plan
+------------------------------
 
 Isolated p-wells and a VNEG rail
    The kit has an isolated p-well (``isolbox``), which the plan did not use.
@@ -38,8 +222,8 @@ Hold latches
    switch's own well. They have no pull-down at all, so the only state they
    can rest in is open, and they need no DC reset and no connection to VGL.
 
-Design failures
----------------
+First cut: design failures
+--------------------------
 
 Operating point of the isolated wells
    The first pump run stopped with "timestep too small" at the initial
