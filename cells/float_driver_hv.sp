@@ -2,7 +2,7 @@
 
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID an nmos
-* threshold above F, and a DC shifter brings its state down to F.
+* threshold above F, and an inverter from W to F reads it.
 .subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
 
 * MID, one nmos threshold above F, so that the latch still spans more
@@ -22,11 +22,14 @@ XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
 XL kick kick_b in in_b W mid float_latch cc={cc}
 XISL mid W VSS isolbox w=10u l=8u
 
-XS in in_b x x_b W F float_shift_kick win=4u lload=4u ck=15f
+* IN reads directly, both edges fast. A DC shifter here closed on its
+* slow edge, 6 to 11 ns late. With IN at MID the nmos leaks about as much
+* as the MID bias.
+XAP a in W W sg13_hv_pmos w=2u l=0.5u
+XAN a in F F sg13_hv_nmos w=1u l=0.6u
 
-* two stages from the fast opening edge of the shifter
-XBP b x_b W W sg13_hv_pmos w=4u l=0.5u
-XBN b x_b F F sg13_hv_nmos w=2u l=0.6u
+XBP b a W W sg13_hv_pmos w=4u l=0.5u
+XBN b a F F sg13_hv_nmos w=2u l=0.6u
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
 XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
 XISO F W VSS isolbox w=24u l=14u

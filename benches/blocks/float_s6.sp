@@ -130,6 +130,18 @@ meas tran og_chg1 max gw from=1005n to=1050n
 meas tran og_chg2 max gw from=1105n to=1150n
 let s6_open_gate_v = (og_chg1 gt og_chg2)*og_chg1 + (og_chg1 le og_chg2)*og_chg2
 
+* closing and opening times from the phase at half swing, to the gate
+* within 0.1 V of F or of the well
+let gf = v(g6)-v(xs6.f)
+meas tran t_close_up when gf=0.1 fall=1 from=1050.5n
+meas tran t_close_inv when gf=0.1 fall=1 from=1150.5n
+meas tran t_open_up when gw=0.1 fall=1 from=1097.5n
+meas tran t_open_inv when gw=0.1 fall=1 from=997.5n
+let s6_close_up_ns = (t_close_up-1050.5e-9)*1e9
+let s6_close_inv_ns = (t_close_inv-1150.5e-9)*1e9
+let s6_open_up_ns = (t_open_up-1097.5e-9)*1e9
+let s6_open_inv_ns = (t_open_inv-997.5e-9)*1e9
+
 * every switch open while the phases are held low from power-up
 meas tran s6_idle_gate_v max gw from=300n to=400n
 
@@ -176,12 +188,10 @@ let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.store), v(xs6.xd.xl.open_b
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.open_b), v(xs6.xd.in_b), v(w6), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.open_b), v(xs6.xd.in_b), v(xs6.xd.mid), v(xs6.xd.mid)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.in), v(w6), v(xs6.xd.mid), v(xs6.xd.mid)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x_b), v(xs6.xd.in), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x), v(xs6.xd.in_b), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x_b), v(xs6.xd.x), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x), v(xs6.xd.x_b), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.x_b), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.x_b), v(xs6.f), v(xs6.f)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.a), v(xs6.xd.in), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.a), v(xs6.xd.in), v(xs6.f), v(xs6.f)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(w6), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.open_p), v(xs6.xd.in), v(w6), v(w6)))
@@ -222,6 +232,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), v(vg9), v(vg9)))
 print s6_vgs_up_v s6_vgs_inv_v s6_gate_up_v s6_gate_inv_v s6_droop_up_v s6_droop_inv_v s6_vb_end_v
 print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_open_gate_v s6_idle_gate_v
+print s6_close_up_ns s6_close_inv_ns s6_open_up_ns s6_open_inv_ns
 print s6_vbst_closing_pc s6_vg9_closing_pc stress_s6_v stress_shift_v
 .endc
 .end

@@ -102,6 +102,14 @@ let s9_well_below_v = -((wb_b2 lt wb_0)*wb_b2 + (wb_b2 ge wb_0)*wb_0)
 let gw = abs(v(g9)-v(w9))
 meas tran s9_open_gate_v max gw from=1005n to=1150n
 
+* closing and opening times from the phase at half swing, to the gate
+* within 0.1 V of F or of the well
+let gf = v(g9)-v(xs9.f)
+meas tran t_close when gf=0.1 fall=1 from=1150.5n
+meas tran t_open when gw=0.1 fall=1 from=997.5n
+let s9_close_ns = (t_close-1150.5e-9)*1e9
+let s9_open_ns = (t_open-997.5e-9)*1e9
+
 * every switch open while the phases are held low from power-up
 meas tran s9_idle_gate_v max gw from=300n to=400n
 
@@ -138,12 +146,10 @@ let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.xl.store), v(xs9.xd.xl.open_b
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.xl.open_b), v(xs9.xd.in_b), v(w9), v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.xl.open_b), v(xs9.xd.in_b), v(xs9.xd.mid), v(xs9.xd.mid)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.in), v(w9), v(xs9.xd.mid), v(xs9.xd.mid)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.x_b), v(xs9.xd.in), v(w9), v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.x), v(xs9.xd.in_b), v(w9), v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.x_b), v(xs9.xd.x), v(xs9.f), v(xs9.f)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.x), v(xs9.xd.x_b), v(xs9.f), v(xs9.f)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.x_b), v(w9), v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.x_b), v(xs9.f), v(xs9.f)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.a), v(xs9.xd.in), v(w9), v(w9)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.a), v(xs9.xd.in), v(xs9.f), v(xs9.f)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.a), v(w9), v(w9)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.a), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(g9), v(xs9.xd.b), v(w9), v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(g9), v(xs9.xd.b), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.open_p), v(xs9.xd.in), v(w9), v(w9)))
@@ -190,6 +196,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9b), v(xjg9.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9b), v(xjg9.x), v(vg9), v(vg9)))
 print s9_gate_max_v s9_gate_min_v s9_gate_end_v s9_vgs_inv_v s9_vgl_v s9_droop_v s9_vb_end_v
 print s9_well_tie_v s9_well_tie_inv_v s9_well_below_v s9_open_gate_v s9_idle_gate_v
+print s9_close_ns s9_open_ns
 print s9_vbst_closing_pc s9_vg9_closing_pc stress_s9_v stress_shift_v
 .endc
 .end
