@@ -3,32 +3,38 @@
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID an nmos
 * threshold above F, and an inverter from W to F reads it.
-.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
 
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
 * 0.4 uA from W; the capacitor to W carries MID through the well edges
 XMB mid F W W sg13_hv_pmos w=0.3u l=20u
-XMD mid mid F F sg13_hv_nmos w=1u l=0.6u
+* 4 um diode, so that MID stays near a threshold above F when an opening
+* dumps IN into it; at 1 um the inverter below saw 1.3 V on its nmos
+XMD mid mid F F sg13_hv_nmos w=4u l=0.6u
 XMC W mid cap_cmim w=11.5u l=11.5u
 
 * local kick pair, VBST level, so that both coupling capacitors move
-* within one inverter delay of each other
-XK1P kick_b SET VBST VBST sg13_hv_pmos w=2u l=0.45u
-XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
-XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
-XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+* within one inverter delay of each other; each drives 150 fF
+XK1P kick_b SET VBST VBST sg13_hv_pmos w=4u l=0.45u
+XK1N kick_b SET VSS VSS sg13_hv_nmos w=2u l=0.45u
+XK2P kick kick_b VBST VBST sg13_hv_pmos w=8u l=0.45u
+XK2N kick kick_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 
-XL kick kick_b in in_b W mid float_latch cc={cc}
+* IN rides above a falling well, held back by its kick capacitor. With
+* the 0.4 pF store that put 3.38 V across the inverter below (ss_cold).
+XL kick kick_b in in_b W mid float_latch cc={cc} cstore=1.2p
 XISL mid W VSS isolbox w=10u l=8u
 
-* IN reads directly, both edges fast. A DC shifter here closed on its
-* slow edge, 6 to 11 ns late. With IN at MID the nmos leaks about as much
-* as the MID bias.
-XAP a in W W sg13_hv_pmos w=2u l=0.5u
+* IN is read directly, both edges fast. A DC shifter here closed on its
+* slow edge, 6 to 11 ns late. With IN at MID the nmos carries less than
+* the MID bias, as XMD is four times wider.
+XAP a in W W sg13_hv_pmos w=4u l=0.5u
 XAN a in F F sg13_hv_nmos w=1u l=0.6u
 
-XBP b a W W sg13_hv_pmos w=4u l=0.5u
+XBP b a W W sg13_hv_pmos w=8u l=0.5u
+* 2 um: at 4 um the faster opening pulled the S6 well 0.2 V below VSS
+* and its bench stalled at ff_hot
 XBN b a F F sg13_hv_nmos w=2u l=0.6u
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
 XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}

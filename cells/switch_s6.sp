@@ -7,12 +7,12 @@
 .subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p
 
 * transfer phase, VBST level
-XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=4u l=0.45u
-XNP2 trans_b INV_H nor_mid VBST sg13_hv_pmos w=4u l=0.45u
-XNN1 trans_b UP_H VSS VSS sg13_hv_nmos w=1u l=0.45u
-XNN2 trans_b INV_H VSS VSS sg13_hv_nmos w=1u l=0.45u
-XIP trans trans_b VBST VBST sg13_hv_pmos w=4u l=0.45u
-XIN trans trans_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=6u l=0.45u
+XNP2 trans_b INV_H nor_mid VBST sg13_hv_pmos w=6u l=0.45u
+XNN1 trans_b UP_H VSS VSS sg13_hv_nmos w=2u l=0.45u
+XNN2 trans_b INV_H VSS VSS sg13_hv_nmos w=2u l=0.45u
+XIP trans trans_b VBST VBST sg13_hv_pmos w=8u l=0.45u
+XIN trans trans_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * well, max(a2, b1) on sel, then max(sel, 0)
 * sel is a p+ node in the switch well, so it may go negative in the inverse

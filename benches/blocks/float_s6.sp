@@ -130,17 +130,23 @@ meas tran og_chg1 max gw from=1005n to=1050n
 meas tran og_chg2 max gw from=1105n to=1150n
 let s6_open_gate_v = (og_chg1 gt og_chg2)*og_chg1 + (og_chg1 le og_chg2)*og_chg2
 
-* closing and opening times from the phase at half swing, to the gate
-* within 0.1 V of F or of the well
+* closing and opening times from the cell's phase input at half swing
+* to the gate within 0.1 V of F or of the well
+let half_up = v(up_h)-v(vbst)/2
+let half_inv = v(inv_h)-v(vbst)/2
+meas tran t_up_rise when half_up=0 rise=1 from=1049n
+meas tran t_up_fall when half_up=0 fall=1 from=1096n
+meas tran t_inv_rise when half_inv=0 rise=1 from=1149n
+meas tran t_inv_fall when half_inv=0 fall=1 from=996n
 let gf = v(g6)-v(xs6.f)
-meas tran t_close_up when gf=0.1 fall=1 from=1050.5n
-meas tran t_close_inv when gf=0.1 fall=1 from=1150.5n
-meas tran t_open_up when gw=0.1 fall=1 from=1097.5n
-meas tran t_open_inv when gw=0.1 fall=1 from=997.5n
-let s6_close_up_ns = (t_close_up-1050.5e-9)*1e9
-let s6_close_inv_ns = (t_close_inv-1150.5e-9)*1e9
-let s6_open_up_ns = (t_open_up-1097.5e-9)*1e9
-let s6_open_inv_ns = (t_open_inv-997.5e-9)*1e9
+meas tran t_close_up when gf=0.1 fall=1 from=1050n
+meas tran t_close_inv when gf=0.1 fall=1 from=1150n
+meas tran t_open_up when gw=0.1 fall=1 from=1097n
+meas tran t_open_inv when gw=0.1 fall=1 from=997n
+let s6_close_up_ns = (t_close_up-t_up_rise)*1e9
+let s6_close_inv_ns = (t_close_inv-t_inv_rise)*1e9
+let s6_open_up_ns = (t_open_up-t_up_fall)*1e9
+let s6_open_inv_ns = (t_open_inv-t_inv_fall)*1e9
 
 * every switch open while the phases are held low from power-up
 meas tran s6_idle_gate_v max gw from=300n to=400n

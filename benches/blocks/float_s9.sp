@@ -102,13 +102,16 @@ let s9_well_below_v = -((wb_b2 lt wb_0)*wb_b2 + (wb_b2 ge wb_0)*wb_0)
 let gw = abs(v(g9)-v(w9))
 meas tran s9_open_gate_v max gw from=1005n to=1150n
 
-* closing and opening times from the phase at half swing, to the gate
-* within 0.1 V of F or of the well
+* closing and opening times from the cell's phase input at half swing
+* to the gate within 0.1 V of F or of the well
+let half_inv = v(inv_h)-v(vbst)/2
+meas tran t_inv_rise when half_inv=0 rise=1 from=1149n
+meas tran t_inv_fall when half_inv=0 fall=1 from=996n
 let gf = v(g9)-v(xs9.f)
-meas tran t_close when gf=0.1 fall=1 from=1150.5n
-meas tran t_open when gw=0.1 fall=1 from=997.5n
-let s9_close_ns = (t_close-1150.5e-9)*1e9
-let s9_open_ns = (t_open-997.5e-9)*1e9
+meas tran t_close when gf=0.1 fall=1 from=1150n
+meas tran t_open when gw=0.1 fall=1 from=997n
+let s9_close_ns = (t_close-t_inv_rise)*1e9
+let s9_open_ns = (t_open-t_inv_fall)*1e9
 
 * every switch open while the phases are held low from power-up
 meas tran s9_idle_gate_v max gw from=300n to=400n
