@@ -3,7 +3,7 @@
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID an nmos
 * threshold above F, and an inverter from W to F reads it.
-.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=24u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
 
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
@@ -36,17 +36,19 @@ XBP b a W W sg13_hv_pmos w=8u l=0.5u
 * 2 um: at 4 um the faster opening pulled the S6 well 0.2 V below VSS
 * and its bench stalled at ff_hot
 XBN b a F F sg13_hv_nmos w=2u l=0.6u
+* 24 um pmos: the opening gate charge comes through the well tie, and
+* at 30 um the well fell 0.24 V below VSS and F 0.12 V below VG9 (ss_cold)
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
 XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
 XISO F W VSS isolbox w=24u l=14u
 
 * opening detector, as in float_driver but from the latch node IN, which
-* sits at MID while open, so the pull-down on B is kept weak
-XOP1 open_p in W W sg13_hv_pmos w=8u l=0.5u
-XOP2 opening GATE open_p W sg13_hv_pmos w=8u l=0.5u
-* open_p floats once IN rises, and the edge coupled through XOP1 would
-* lift it a diode above W, more than 3.3 V from OPENING
-XCOP open_p W cap_cmim w=2.6u l=2.6u
+* sits at MID while open, so the pull-down on B is kept weak. The device
+* on GATE sits next to W, so that the node between the two is held at W
+* while closed. With IN next to W it floated, and a closing lifted it
+* more than 3.3 V from OPENING.
+XOP1 open_p GATE W W sg13_hv_pmos w=8u l=0.5u
+XOP2 opening in open_p W sg13_hv_pmos w=8u l=0.5u
 XON1 opening b F F sg13_hv_nmos w=0.3u l=6u
 XON2 opening GATE F F sg13_hv_nmos w=1u l=0.6u
 * drives about 0.3 pF of tie gate within half a nanosecond

@@ -200,8 +200,8 @@ let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(w6), v(w6)
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(w6), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.open_p), v(xs6.xd.in), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(g6), v(xs6.xd.open_p), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.open_p), v(g6), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(xs6.xd.in), v(xs6.xd.open_p), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(xs6.xd.b), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(g6), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.open_b), v(xs6.xd.opening), v(w6), v(w6)))

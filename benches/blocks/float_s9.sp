@@ -155,8 +155,8 @@ let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.a), v(w9), v(w9)
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.b), v(xs9.xd.a), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(g9), v(xs9.xd.b), v(w9), v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(g9), v(xs9.xd.b), v(xs9.f), v(xs9.f)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.open_p), v(xs9.xd.in), v(w9), v(w9)))
-let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.opening), v(g9), v(xs9.xd.open_p), v(w9)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.open_p), v(g9), v(w9), v(w9)))
+let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.opening), v(xs9.xd.in), v(xs9.xd.open_p), v(w9)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.opening), v(xs9.xd.b), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.xd.opening), v(g9), v(xs9.f), v(xs9.f)))
 let stress_s9_v = mx(stress_s9_v, pairmax(v(xs9.open_b), v(xs9.xd.opening), v(w9), v(w9)))
