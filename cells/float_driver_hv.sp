@@ -23,7 +23,8 @@ XK2N kick kick_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * IN rides above a falling well, held back by its kick capacitor. With
 * the 0.4 pF store that put 3.38 V across the inverter below (ss_cold).
-XL kick kick_b in in_b W mid float_latch cc={cc} cstore=1.2p
+* The larger store makes an idle latch take longer to leak open.
+XL kick kick_b in in_b W mid float_latch cc={cc} cstore=2p
 XISL mid W VSS isolbox w=10u l=8u
 
 * IN is read directly, both edges fast. A DC shifter here closed on its
@@ -66,6 +67,9 @@ XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 XRF ref_mid REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
 XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wcas} l=0.6u ng={ngcas}
 XISC ref_mid VSS VSS isolbox w=8u l=8u
+* REFRESH falling kicked the bare ref_mid 0.11 V below VG9 through the
+* refresh device, 3.31 V from the cascode gate (tt)
+XCRM ref_mid VSS cap_cmim w=5.8u l=5.8u
 XISR RAIL VSS VSS isolbox w=8u l=8u
 
 XWF F VSS cparasitic c={0.006*cb+10f}
