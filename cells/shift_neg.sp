@@ -13,8 +13,9 @@ XON OUT x_b RAIL RAIL sg13_hv_nmos w=3u l=0.6u
 XBP OUTB x VSS VSS sg13_hv_pmos w=2u l=0.5u
 XBN OUTB x RAIL RAIL sg13_hv_nmos w=1u l=0.6u
 
-XWO OUT VSS cparasitic c=10f
-* An unloaded OUTB overshot VSS by 0.12 V through the Miller charge of
-* its inverter, 3.32 V from the VG9 rail
+* Lightly loaded outputs overshoot VSS through the Miller charge of
+* their inverters: OUTB bare reached 3.32 V from the VG9 rail, OUT with
+* 10 fF 3.30 V (ss_cold, VIN 1.05 V, VDD 1.32 V)
+XWO OUT VSS cparasitic c=20f
 XWOB OUTB VSS cparasitic c=10f
 .ends shift_neg

@@ -35,7 +35,10 @@ XTE2 tie_b INVL_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=2u l=0.45u
 XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.3u l=4u
 XTP W open_b tie_mid W sg13_hv_pmos w=100u l=0.5u ng=10
-XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
+* 160 um, gate at VBST: with 80 um the opening charge pulled the well
+* 0.18 V below VSS and F past 3.3 V from the refresh cascode's gate
+* (ss_cold, VIN 1.05 V, VDD 1.32 V)
+XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=160u l=0.6u ng=16
 XTD W INVL_H VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
 * The well goes down to 0 in the inverse, so the VIN tie is a pmos in the
 * switch well with its gate at VBST while off
