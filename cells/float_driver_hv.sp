@@ -11,6 +11,7 @@
 XMB mid F W W sg13_hv_pmos w=0.3u l=20u
 * 4 um diode, so that MID stays near a threshold above F when an opening
 * dumps IN into it; at 1 um the inverter below saw 1.3 V on its nmos
+* (ss_hot)
 XMD mid mid F F sg13_hv_nmos w=4u l=0.6u
 XMC W mid cap_cmim w=11.5u l=11.5u
 
