@@ -2,42 +2,55 @@
 
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID an nmos
-* threshold above F, and a DC shifter brings its state down to F.
-.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=30u ngp=6 wn=12u ngn=2 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
+* threshold above F, and an inverter from W to F reads it.
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=24u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
 
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
 * 0.4 uA from W; the capacitor to W carries MID through the well edges
 XMB mid F W W sg13_hv_pmos w=0.3u l=20u
-XMD mid mid F F sg13_hv_nmos w=1u l=0.6u
+* 4 um diode, so that MID stays near a threshold above F when an opening
+* dumps IN into it; at 1 um the inverter below saw 1.3 V on its nmos
+* (ss_hot)
+XMD mid mid F F sg13_hv_nmos w=4u l=0.6u
 XMC W mid cap_cmim w=11.5u l=11.5u
 
 * local kick pair, VBST level, so that both coupling capacitors move
-* within one inverter delay of each other
-XK1P kick_b SET VBST VBST sg13_hv_pmos w=2u l=0.45u
-XK1N kick_b SET VSS VSS sg13_hv_nmos w=1u l=0.45u
-XK2P kick kick_b VBST VBST sg13_hv_pmos w=4u l=0.45u
-XK2N kick kick_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+* within one inverter delay of each other; each drives 150 fF
+XK1P kick_b SET VBST VBST sg13_hv_pmos w=4u l=0.45u
+XK1N kick_b SET VSS VSS sg13_hv_nmos w=2u l=0.45u
+XK2P kick kick_b VBST VBST sg13_hv_pmos w=8u l=0.45u
+XK2N kick kick_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 
-XL kick kick_b in in_b W mid float_latch cc={cc}
+* IN rides above a falling well, held back by its kick capacitor. With
+* the 0.4 pF store that put 3.38 V across the inverter below (ss_cold).
+* The larger store makes an idle latch take longer to leak open.
+XL kick kick_b in in_b W mid float_latch cc={cc} cstore=2p
 XISL mid W VSS isolbox w=10u l=8u
 
-XS in in_b x x_b W F float_shift_kick win=4u lload=4u ck=15f
+* IN is read directly, both edges fast. A DC shifter here closed on its
+* slow edge, 6 to 11 ns late. With IN at MID the nmos carries less than
+* the MID bias, as XMD is four times wider.
+XAP a in W W sg13_hv_pmos w=4u l=0.5u
+XAN a in F F sg13_hv_nmos w=1u l=0.6u
 
-* two stages from the fast opening edge of the shifter
-XBP b x_b W W sg13_hv_pmos w=4u l=0.5u
-XBN b x_b F F sg13_hv_nmos w=2u l=0.6u
+XBP b a W W sg13_hv_pmos w=8u l=0.5u
+* 2 um: at 4 um the faster opening pulled the S6 well 0.2 V below VSS
+* and its bench stalled at ff_hot
+XBN b a F F sg13_hv_nmos w=2u l=0.6u
+* 24 um pmos: the opening gate charge comes through the well tie, and
+* at 30 um the well fell 0.24 V below VSS and F 0.12 V below VG9 (ss_cold)
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
 XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
 XISO F W VSS isolbox w=24u l=14u
 
 * opening detector, as in float_driver but from the latch node IN, which
-* sits at MID while open, so the pull-down on B is kept weak
-XOP1 open_p in W W sg13_hv_pmos w=8u l=0.5u
-XOP2 opening GATE open_p W sg13_hv_pmos w=8u l=0.5u
-* open_p floats once IN rises, and the edge coupled through XOP1 would
-* lift it a diode above W, more than 3.3 V from OPENING
-XCOP open_p W cap_cmim w=2.6u l=2.6u
+* sits at MID while open, so the pull-down on B is kept weak. The device
+* on GATE sits next to W, so that the node between the two is held at W
+* while closed. With IN next to W it floated, and a closing lifted it
+* more than 3.3 V from OPENING.
+XOP1 open_p GATE W W sg13_hv_pmos w=8u l=0.5u
+XOP2 opening in open_p W sg13_hv_pmos w=8u l=0.5u
 XON1 opening b F F sg13_hv_nmos w=0.3u l=6u
 XON2 opening GATE F F sg13_hv_nmos w=1u l=0.6u
 * drives about 0.3 pF of tie gate within half a nanosecond
@@ -55,6 +68,9 @@ XCB W F cap_cmim w={sqrt(cb/1.5e-3)} l={sqrt(cb/1.5e-3)}
 XRF ref_mid REFRESH RAIL RAIL sg13_hv_nmos w={wref} l=0.6u ng={ngref}
 XRC F VSS ref_mid ref_mid sg13_hv_nmos w={wcas} l=0.6u ng={ngcas}
 XISC ref_mid VSS VSS isolbox w=8u l=8u
+* REFRESH falling kicked the bare ref_mid 0.11 V below VG9 through the
+* refresh device, 3.31 V from the cascode gate (tt)
+XCRM ref_mid VSS cap_cmim w=5.8u l=5.8u
 XISR RAIL VSS VSS isolbox w=8u l=8u
 
 XWF F VSS cparasitic c={0.006*cb+10f}

@@ -7,12 +7,12 @@
 .subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p
 
 * transfer phase, VBST level
-XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=4u l=0.45u
-XNP2 trans_b INV_H nor_mid VBST sg13_hv_pmos w=4u l=0.45u
-XNN1 trans_b UP_H VSS VSS sg13_hv_nmos w=1u l=0.45u
-XNN2 trans_b INV_H VSS VSS sg13_hv_nmos w=1u l=0.45u
-XIP trans trans_b VBST VBST sg13_hv_pmos w=4u l=0.45u
-XIN trans trans_b VSS VSS sg13_hv_nmos w=2u l=0.45u
+XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=6u l=0.45u
+XNP2 trans_b INV_H nor_mid VBST sg13_hv_pmos w=6u l=0.45u
+XNN1 trans_b UP_H VSS VSS sg13_hv_nmos w=2u l=0.45u
+XNN2 trans_b INV_H VSS VSS sg13_hv_nmos w=2u l=0.45u
+XIP trans trans_b VBST VBST sg13_hv_pmos w=8u l=0.45u
+XIN trans trans_b VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * well, max(a2, b1) on sel, then max(sel, 0)
 * sel is a p+ node in the switch well, so it may go negative in the inverse
@@ -35,7 +35,10 @@ XTE2 tie_b INVL_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=2u l=0.45u
 XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.3u l=4u
 XTP W open_b tie_mid W sg13_hv_pmos w=100u l=0.5u ng=10
-XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=80u l=0.6u ng=8
+* 160 um, gate at VBST: with 80 um the opening charge pulled the well
+* 0.18 V below VSS and F past 3.3 V from the refresh cascode's gate
+* (ss_cold, VIN 1.05 V, VDD 1.32 V)
+XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=160u l=0.6u ng=16
 XTD W INVL_H VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
 * The well goes down to 0 in the inverse, so the VIN tie is a pmos in the
 * switch well with its gate at VBST while off

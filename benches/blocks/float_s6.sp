@@ -130,6 +130,24 @@ meas tran og_chg1 max gw from=1005n to=1050n
 meas tran og_chg2 max gw from=1105n to=1150n
 let s6_open_gate_v = (og_chg1 gt og_chg2)*og_chg1 + (og_chg1 le og_chg2)*og_chg2
 
+* closing and opening times from the cell's phase input at half swing
+* to the gate within 0.1 V of F or of the well
+let half_up = v(up_h)-v(vbst)/2
+let half_inv = v(inv_h)-v(vbst)/2
+meas tran t_up_rise when half_up=0 rise=1 from=1049n
+meas tran t_up_fall when half_up=0 fall=1 from=1096n
+meas tran t_inv_rise when half_inv=0 rise=1 from=1149n
+meas tran t_inv_fall when half_inv=0 fall=1 from=996n
+let gf = v(g6)-v(xs6.f)
+meas tran t_close_up when gf=0.1 fall=1 from=1050n
+meas tran t_close_inv when gf=0.1 fall=1 from=1150n
+meas tran t_open_up when gw=0.1 fall=1 from=1097n
+meas tran t_open_inv when gw=0.1 fall=1 from=997n
+let s6_close_up_ns = (t_close_up-t_up_rise)*1e9
+let s6_close_inv_ns = (t_close_inv-t_inv_rise)*1e9
+let s6_open_up_ns = (t_open_up-t_up_fall)*1e9
+let s6_open_inv_ns = (t_open_inv-t_inv_fall)*1e9
+
 * every switch open while the phases are held low from power-up
 meas tran s6_idle_gate_v max gw from=300n to=400n
 
@@ -176,16 +194,14 @@ let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.store), v(xs6.xd.xl.open_b
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.open_b), v(xs6.xd.in_b), v(w6), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.xl.open_b), v(xs6.xd.in_b), v(xs6.xd.mid), v(xs6.xd.mid)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.in), v(w6), v(xs6.xd.mid), v(xs6.xd.mid)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x_b), v(xs6.xd.in), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x), v(xs6.xd.in_b), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x_b), v(xs6.xd.x), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.x), v(xs6.xd.x_b), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.x_b), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.x_b), v(xs6.f), v(xs6.f)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.a), v(xs6.xd.in), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.a), v(xs6.xd.in), v(xs6.f), v(xs6.f)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.b), v(xs6.xd.a), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(w6), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(g6), v(xs6.xd.b), v(xs6.f), v(xs6.f)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.open_p), v(xs6.xd.in), v(w6), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(g6), v(xs6.xd.open_p), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.open_p), v(g6), v(w6), v(w6)))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(xs6.xd.in), v(xs6.xd.open_p), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(xs6.xd.b), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.opening), v(g6), v(xs6.f), v(xs6.f)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.open_b), v(xs6.xd.opening), v(w6), v(w6)))
@@ -222,6 +238,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), v(vg9), v(vg9)))
 print s6_vgs_up_v s6_vgs_inv_v s6_gate_up_v s6_gate_inv_v s6_droop_up_v s6_droop_inv_v s6_vb_end_v
 print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_open_gate_v s6_idle_gate_v
+print s6_close_up_ns s6_close_inv_ns s6_open_up_ns s6_open_inv_ns
 print s6_vbst_closing_pc s6_vg9_closing_pc stress_s6_v stress_shift_v
 .endc
 .end
