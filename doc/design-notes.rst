@@ -138,11 +138,54 @@ Floating drivers
         - 2.95 / 2.94 / 3.01 / 3.10
         - 2.95 / 2.61 / 2.69 / 3.23
 
-   S9's gate at the end of the inverse is -3.187 / -3.193 / -3.173 / -3.179 V
-   and S6's closed Vgs in step-up -2.830 / -2.832 / -2.726 / -2.806 V. Both
-   close 6 to 9 ns after their phase edge, on the slow edge of the shifter,
-   and the largest terminal pair inside the 3.2 V driver reaches 3.47 V
-   (S9, ss_cold), the shifter's input pmos from the latch node to its drain.
+   With the 3.2 V driver of S6 and S9 (``make block-float_s6``,
+   ``block-float_s9``, tt / ss_cold / ss_hot / ff_hot), S9's gate at the end
+   of the inverse is -3.190 / -3.195 / -3.180 / -3.185 V and S6's closed Vgs
+   in step-up -2.881 / -2.874 / -2.768 / -2.873 V. S6 closes in 1.5 to 2.1 ns
+   and S9 in 1.1 to 1.4 ns from the cell's phase input. Each closing takes
+   4.4 to 5.1 pC from VG9 for S6 and 3.0 to 3.3 pC for S9. The largest
+   terminal pair in either cell and its VG9 shifters is 3.293 V (S9, tt),
+   about 10 mV inside the limit with VG9 at exactly -3.20 V.
+
+   The coupling capacitors of the S1 to S4 latch were first 30 fF. On the
+   drawn trial the latch's wiring (26 fF on IN and 17 fF on INB, 7 fF of it
+   between the two) kept it from flipping at every corner, and on the
+   schematic 2 fF more on a node was enough to stop it at tt. At 90 fF
+   the drawn S3 closes at every corner (row s3_ron) and the block benches
+   keep their figures (S3 after step-up, VB less Vgs 0.015 / 0.007 / 0.040 /
+   0.025 V).
+
+Closing edge of the 3.2 V driver
+   The DC shifter between the latch and the output stage closed on its slow
+   edge, so S6 and S9 reached F only 6 to 11 ns into the transfer, and in
+   the whole pump S6 closed some 15 to 20 ns into the 46 ns step-up. A
+   strong nmos stack on each shifter output closed S6 in 4.8 and 4.0 ns but
+   slowed the opening from 3.6 to 5.0 ns. The latch low is MID, about a
+   threshold above F, so the shifter was replaced by a plain inverter from W
+   to F driven by IN, with a wider kick pair (it drives 150 fF on each side)
+   and a 24 um final nmos. A 4 um MID diode brought the opening after an
+   inverse at ss_hot back from 4.2 to 3.3 ns. A 4 um second-stage nmos
+   opened faster still, but the well then fell 0.18 V below VSS and the S6
+   bench stalled at ff_hot, so it stays at 2 um.
+
+Stress of the 3.2 V driver
+   IN rides above a falling well, held back by its kick capacitor. With a
+   0.4 pF latch store this put 3.38 V across the new inverter at ss_cold, a
+   1.2 pF store 3.32 V and a 2 pF store 3.29 V (ss_cold at VIN 1.05 V and
+   VDD 1.32 V). The node between the two pmos of the opening detector
+   floated while the switch was closed and reached 3.40 V from OPENING. A
+   40 fF hold capacitor produced a false opening pulse at every closing, so
+   the two devices were swapped, with the one gated by GATE next to W. At
+   the opening after an inverse the well fell 0.24 V below VSS with a 30 um
+   final pmos, and F went 3.32 V from the refresh cascode's gate; a 24 um
+   pmos and a 160 um tie cure it. 50 fF on the cascode node and 10 and 20 fF
+   on the VG9 shifters' outputs keep the remaining kicks inside 3.3 V.
+
+Width of S6
+   A DC operating point at ss_cold gives S6 26.7 ohm at 440 um in the
+   inverse (gate -3.14 V, terminals -0.95 V, well 0 V) and 16.4 ohm in
+   step-up (Vgs -2.87 V). The inverse sets the width, so S6 stays at 440 um
+   and about 1 ohm above the 25 ohm target.
 
 Refresh shifters waking on
    In the S9 bench at tt the VNDD-to-VNEG shifter of S9's refresh woke with
@@ -184,6 +227,34 @@ S6 closed Vgs in step-up (three attempts)
    finish within the inverse and Vgs stayed at -2.81 V. 300 um in place of
    440 um (ss_cold) gave -2.89 V. A bootstrap capacitor above about 16 pF
    also breaks the 0.1 pF limit on a floating supply's capacitance to ground.
+
+
+Drawn core trial
+   hamcap/layout.py draws cells/core_trial.sp from its netlist with the
+   kit's PCells: S8 with its VBST shifter, S7 kicked in its own well, S5 with
+   its static driver in an isolated p-well, a 400 um charge-loop pmos, a
+   common-centroid coupling pair, an isolated nmos, and S3 on its floating
+   driver refreshed from VNEG. ``signoff run signoff/core.toml`` is DRC
+   clean, matches in LVS (112 devices) and extracts with capacitance. The
+   on-resistance rows through the extracted trial, in ohm at tt / ss_cold /
+   ss_hot / ff_hot: S8 23.8 / 21.9 / 37.3 / 25.0, S7 21.8 / 23.6 / 31.1 /
+   20.2, S5 22.3 / 24.9 / 32.4 / 20.0, S2 18.5 / 20.1 / 26.9 / 17.4, and S3
+   with its driver at most 28.9 (ss_hot), at least 18.9 (ff_hot). The trial
+   is 34455 um2. A planted layout fault (S3's gate bar drawn off the
+   driver's gate track) is caught by LVS.
+
+   The isolated p-well on F first measured 24 by 14 um and could not hold
+   the latch's 0.3/40 um leak, so it is now 46 by 16 um in the cell itself.
+   DRC found MIM.g (one MIM plate may have 5625 um2), so the 10 pF bootstrap
+   capacitor is drawn in two plates, with lengths on an even number of grid
+   steps for TV1.a. LVS found the late tie's delay chain open between its
+   inverters, because the drawing keyed the chain's risers by net, and the
+   refresh switch's source off VNEG, because its label sat beside the tie.
+   Both are mended. With an isolbox in the compared schematic the LVS stops
+   and the extraction refuses, so the isolboxes are checked by the
+   generator (size, bulk net, wired ring) and left out of the compared
+   schematic, and their junctions are missing from the extracted netlist
+   unless a bench puts them back.
 
 
 First cut
