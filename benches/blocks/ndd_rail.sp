@@ -14,7 +14,7 @@ Vvss vss 0 0
 * 10 MHz clock through 50 ohm with 1 ns edges
 Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
 Rclk clk_source clk 50
-XPHASE clk pc pcl pt logic vss phase_gen
+XPHASE clk pc pcl pt ptl logic vss phase_gen
 
 XDUT pc vdd vndd vss ndd_rail
 
