@@ -4,7 +4,7 @@
 
 * supply filter
 XRF VBST supply VSS rppd w=1u l=10u
-XCF supply VSS cap_cmim w=60u l=60u
+XCF supply VSS cap_cmim w=120u l=120u
 
 * core, eight npn a side
 * Self-heating is off: each npn dissipates about a microwatt, well under a
@@ -44,15 +44,23 @@ XMB coll_b coll_a supply supply sg13_hv_pmos w=16u l=4u ng=2
 XOUT VREF coll_b supply supply sg13_hv_pmos w=3u l=1u
 XBLEED VREF VSS VSS rhigh w=1u l=180u
 XCC coll_b VREF cap_cmim w=14u l=14u
+
+* The output gate is tied to the supply through 0.2 pF so that a fast rise
+* of VBST does not turn the output device on. Without it VREF overshot by
+* 0.35 V at tt and the npn saturated. With 0.5 pF the start-up took 1 us.
+XCG supply coll_b cap_cmim w=12u l=12u
 XCR VREF VSS cap_cmim w=26u l=26u
 
 * start-up: while VREF is below about a threshold, sense is high and a
 * pmos lifts VREF until the npn conduct. Lifting VREF instead of pulling the
-* output gate down leaves that gate near its working point. VREF still
-* overshoots by 0.2 to 0.4 V while VBST rises, and comes back from it.
-XSP sense VSS supply supply sg13_hv_pmos w=0.5u l=20u
+* output gate down leaves that gate near its working point.
+* The sense node is kicked up with the supply. With the long pull-up alone,
+* VBST rising slowly under the whole pump's load left the start-up off with
+* VREF near 0.1 V at 220 ns, and the solver stalled on the idle npn there.
+XSP sense VSS supply supply sg13_hv_pmos w=0.5u l=10u
+XCS supply sense cap_cmim w=8u l=8u
 XSN sense VREF VSS VSS sg13_hv_nmos w=2u l=1u
 XSIN sense_b sense VSS VSS sg13_hv_nmos w=0.5u l=1u
 XSIP sense_b sense supply supply sg13_hv_pmos w=0.5u l=1u
-XSK VREF sense_b supply supply sg13_hv_pmos w=1u l=2u
+XSK VREF sense_b supply supply sg13_hv_pmos w=2u l=1u
 .ends bandgap

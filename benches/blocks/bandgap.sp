@@ -16,18 +16,18 @@ Vvss vss 0 0
 * 10 MHz clock through 50 ohm with 1 ns edges
 Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
 Rclk clk_source clk 50
-XPHASE clk pc pcl pt logic vss phase_gen
+XPHASE clk pc pcl pt ptl logic vss phase_gen
 
 * VBST from the real rail, carrying 180 uA of its other loads through a kit
 * resistor, so that the reference sees the rail's ripple and slow rise
 XBOOST pc vin vdd vbst vss boost_rail
 XRBST vbst vss vss rppd w=0.5u l=22u
 
-* the bandgap draws through a sense source; VREF carries the VG9 divider,
-* 1 uA to about 0 V, as a kit resistor to ground
+* the bandgap draws through a sense source; VREF carries the VG9 dividers,
+* 2 uA to about 0 V, as a kit resistor to ground
 Vsense vbst vbst_in 0
 XDUT vbst_in vref vss bandgap
-XRDIV vref vss vss rhigh w=0.5u l=380u
+XRDIV vref vss vss rhigh w=0.5u l=190u
 
 .control
 set num_threads=1
