@@ -6,14 +6,16 @@
 .subckt ndd_rail PC VDD VNDD VSS ic=1e10
 
 * plate drivers, one inverter apart so that the plates stay complementary
-XPCN pc_b PC VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPCP pc_b PC VDD VDD sg13_lv_pmos w=2u l=0.13u
-XD1N1 drive_1 PC VSS VSS sg13_lv_nmos w=2u l=0.13u
-XD1P1 drive_1 PC VDD VDD sg13_lv_pmos w=4u l=0.13u
+* The first stages are small on purpose. Faster plate edges kicked the
+* plates past VDD at ff_hot, beyond the 1.32 V rating of the drivers.
+XPCN pc_b PC VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPCP pc_b PC VDD VDD sg13_lv_pmos w=4u l=0.13u
+XD1N1 drive_1 PC VSS VSS sg13_lv_nmos w=1u l=0.13u
+XD1P1 drive_1 PC VDD VDD sg13_lv_pmos w=2u l=0.13u
 XD1N2 plate_1 drive_1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XD1P2 plate_1 drive_1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XD2N1 drive_2 pc_b VSS VSS sg13_lv_nmos w=2u l=0.13u
-XD2P1 drive_2 pc_b VDD VDD sg13_lv_pmos w=4u l=0.13u
+XD2N1 drive_2 pc_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+XD2P1 drive_2 pc_b VDD VDD sg13_lv_pmos w=2u l=0.13u
 XD2N2 plate_2 drive_2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XD2P2 plate_2 drive_2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 
