@@ -18,7 +18,7 @@ Vvss vss 0 0
 * 10 MHz clock through 50 ohm with 1 ns edges
 Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
 Rclk clk_source clk 50
-XPHASE clk pc pcl pt logic vss phase_gen
+XPHASE clk pc pcl pt ptl logic vss phase_gen
 
 * the real VBST rail with 120 uA of its other loads as a kit resistor, and the
 * real bandgap
@@ -34,18 +34,18 @@ XDUT pc pt vdd_in vbst_in vref vg9 vss gate_rail
 * the load hangs on vg9_load, so that its current is measured
 Vload vg9_load vg9 0
 
-* load emulator, about 20 uA at tt
-* At the rise of PT a kit capacitor kicks the gate of an isolated nmos,
-* which empties 0.5 pF into VG9 (about 1.8 pC); a kit resistor brings the
-* capacitor back to ground, and 3 uA flow DC.
+* load emulator, about 70 uA in pulses
+* Every 100 ns a bench source opens an isolated nmos for 5 ns, which
+* empties a 1.9 pF kit capacitor from near ground into VG9 (about 6 pC).
+* A kit resistor brings the capacitor back to ground between pulses and
+* leaks into VG9 while the nmos is on; 3 uA flow DC. The gate source stays
+* within 3.3 V of the sink at every level of VG9.
 XKISO vg9_load vss vss isolbox w=20u l=10u
-Vkick kick_source 0 pulse(0 {vdd_logic} 100n 1n 1n 10n 200n)
-Rkick kick_source kick_drive 50
-XKC kick_drive kick cap_cmim w=20u l=20u
-XKR kick vg9_load vss rhigh w=0.5u l=10u
-XKN sink kick vg9_load vg9_load sg13_hv_nmos w=20u l=0.6u ng=4
-XKL sink vss cap_cmim w=29u l=29u
-XKS sink vss vss rppd w=0.5u l=96u
+Vkick kick_source 0 pulse(-3.2 -1.3 100n 1n 1n 5n 100n)
+Rkick kick_source kick 50
+XKN sink kick vg9_load vg9_load sg13_hv_nmos w=40u l=0.6u ng=8
+XKL sink vss cap_cmim w=36u l=36u
+XKS sink vss vss rppd w=1u l=50u
 XRDC vg9_load vss vss rhigh w=0.5u l=390u
 
 * load step at 7 us: a further 10 uA through a switched kit resistor
@@ -70,6 +70,11 @@ let vref_target = 0.99 * vref_level
 meas tran vref_start when v(vref)=$&vref_target cross=last
 meas tran vbst_level avg v(vbst) from=6.2u to=7u
 meas tran drive_level avg v(xdut.drive) from=6.2u to=7u
+
+* what the load capacitor keeps at the end of a pulse, from VG9
+meas tran sink_left find v(sink) at=6.907u
+meas tran sink_vg9 find v(vg9) at=6.907u
+meas tran sink_start find v(sink) at=6.9u
 
 * after the load step
 meas tran level_step avg v(vg9) from=8.2u to=9u
@@ -161,6 +166,8 @@ let vdd_power_uw = vdd_power_avg * 1e6
 let load_ua = load_current * 1e6
 let load_step_ua = load_step_current * 1e6
 let load_power_uw = -load_current * level * 1e6
+let sink_left_mv = (sink_left - sink_vg9) * 1e3
+let sink_swing_v = sink_start - sink_vg9
 echo "vg9_v = $&level"
 echo "vg9_error_mv = $&error_mv"
 echo "vg9_drift_mv = $&drift_mv"
@@ -177,6 +184,8 @@ echo "step_recovery_ns = $&recovery_ns"
 echo "vbst_power_uw = $&vbst_power_uw"
 echo "vdd_power_uw = $&vdd_power_uw"
 echo "load_ua = $&load_ua"
+echo "load_sink_swing_v = $&sink_swing_v"
+echo "load_sink_left_mv = $&sink_left_mv"
 echo "load_step_ua = $&load_step_ua"
 echo "load_power_uw = $&load_power_uw"
 echo "lowest_node_v = $&lowest"
