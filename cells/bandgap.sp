@@ -46,9 +46,9 @@ XBLEED VREF VSS VSS rhigh w=1u l=180u
 XCC coll_b VREF cap_cmim w=14u l=14u
 
 * The output gate is tied to the supply through 0.5 pF so that a fast rise
-* of VBST does not turn the output device on. Without it VREF overshot by
-* 0.35 V at tt and the npn saturated. With 0.2 pF the start-up was twice as
-* fast, but the whole pump stalled on an npn at 174 ns.
+* of VBST does not turn the output device on. Without it VREF followed VBST
+* up and the npn saturated. With 0.2 pF the start-up was twice as fast, but
+* the whole pump stalled on an npn at 174 ns.
 XCG supply coll_b cap_cmim w=18u l=18u
 XCR VREF VSS cap_cmim w=26u l=26u
 
