@@ -90,11 +90,10 @@ Solver for the whole pump
    step. The floating-driver and VG9 benches set their own tolerance of 7,
    because at 20 a kicked latch failed to flip (S9 at ss_cold).
 
-Bandgap inside the pump
+Bandgap from zero
    Started with VBST already at its level (a capacitor initial condition),
    the bandgap's npn stopped the solver at 27 ns, so the pump deck lets VBST
-   come up from zero with the supplies. Even so, at tt the npn stopped the
-   solver again at 0.77 us.
+   come up from zero with the supplies.
 
 Floating drivers
    Each pmos switch whose well moves (S1 to S4, S6, S9) has an inverter
@@ -228,6 +227,180 @@ S6 closed Vgs in step-up (three attempts)
    440 um (ss_cold) gave -2.89 V. A bootstrap capacitor above about 16 pF
    also breaks the 0.1 pF limit on a floating supply's capacitance to ground.
 
+
+Auxiliary rails
+   Every rail runs from the phase generator's PC (and PT for VG9) from the
+   first clock periods. Block figures (``make block-NAME``, tt / ss_cold /
+   ss_hot / ff_hot, each rail under a load emulator of kit devices):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rail
+        - Level (V)
+        - Notes
+      * - VBST (boost_rail, 80 pF flying)
+        - 2.062 / 1.891 / 1.894 / 2.222
+        - 200 uA emulator, ripple 138 to 161 mV, start 229 to 632 ns; at tt
+          it draws 209 uW from VIN and 303 uW from VDD, almost all of it the
+          emulator's own load
+      * - VNDD (ndd_rail)
+        - -1.100 / -0.994 / -0.995 / -1.209
+        - 43 to 68 uA, start under 280 ns, 82 uW from VDD at tt
+      * - VNEG (neg_rail, 30 pF flying)
+        - -1.840 / -1.819 / -1.795 / -2.040
+        - 23 to 79 uA, start 773 ns at tt, 183 uW from VBST at tt
+      * - VREF (bandgap, Brokaw on VBST)
+        - 1.0394 / 1.0435 / 1.0444 / 1.0338
+        - start to 99 % in 0.98 to 1.91 us, overshoot under 6 mV, ripple
+          2.4 to 3.3 mV; at ss_cold the last window still drifts 2.7 mV
+      * - VG9 (gate_rail, 50 pF reservoir)
+        - -2.888 / -2.664 / -2.607 / no figure
+        - 70 uA pulsed load; 544 uW from VBST at tt; ripple 101 to 113 mV;
+          the ff_hot run stops on the bandgap's npn at 1.83 us
+
+   At the 5 to 17 uA load it was first built for, VG9 held -3.162 / -3.089 /
+   -2.974 / -3.172 V and -3.150 to -3.219 V over five mismatch samples at tt,
+   with VREF's mismatch (sigma 8.9 mV) worth about 27 mV at VG9.
+
+Bandgap collectors in saturation
+   The first bandgap held its collectors a threshold below the supply with
+   cascodes and left the npn at a Vce of 0.07 V at ss_cold, so VREF sat at
+   0.993 V (ss_cold) and 0.935 V (ss_hot) and still moved by 63 and 73 mV
+   between windows. It is now a Brokaw core with a pmos mirror that sets a
+   4:1 current ratio on top of the 1:8 area ratio, and a Miller-compensated
+   pmos output. With 2 by 4 um mirror units a DC sweep at ss_cold found a
+   false state near 1.42 V below a VBST of 1.9 V; 16 by 4 um units hold
+   1.0435 V down to 1.5 V. A 1 by 1.2 um output pmos let the large npn
+   saturate at ss_hot (0.989 V); 3 by 1 um keeps its collector near 0.9 V.
+
+Bandgap inside the pump
+   In the whole pump at tt the bandgap's npn stopped the solver at 772 ns
+   with VBST at 1.77 V. Every stall in the pump came 2 to 8 ns after a rising
+   CLK edge, with the npn off, starting, active or near saturation, so no
+   single operating point explains it. A 0.5 pF capacitor from the output
+   gate to the supply, a 96 fF kick from the supply to the start-up sense
+   node and a 21.6 pF supply filter carried the pump trial past 1.2 us; with
+   0.2 pF on the output gate it stalled at 174 ns. The fix is not robust: the
+   VG9 bench at ff_hot stalls on the same npn.
+
+VG9 under its real load
+   S6 takes 4.4 to 5.1 pC from VG9 at each of its two closings in 200 ns and
+   S9 3.0 to 3.3 pC at its one, about 70 uA, three times what the rail was
+   first designed for. In the whole pump at tt VG9 fell from its starting
+   -3.2 V to -2.48 V at 0.2 us and -1.45 V at 1.2 us, with the comparator
+   firing every period, and S6 and S9 lost their drive. Attempts:
+
+   #. A stronger rail (40 pF first-stage and 30 pF second-stage capacitors,
+      20 pF on mid, doubled switches and plate drivers, no LDO) held
+      -3.037 V at tt on its bench (69.4 uA) for 829 uW from VBST, but
+      -2.677 V at ss_cold, and in the pump it pulled VBST down to 1.6 V and
+      starved the bandgap. It was not kept.
+   #. Series pull-ups enabled by the other plate, to stop the second stage's
+      overlap current (at the smaller load): VG9 went from -3.122 V to
+      -2.832 V at tt and the VBST power from 353 to 419 uW.
+   #. Second-stage plates without the delay: -3.10 V to -2.53 V, VBST draw
+      186 to 259 uA (tt). Series break devices on the latch gates: -3.163 V
+      to -2.679 V, VBST power 317 to 806 uW (ff_hot).
+
+   Splitting the stronger rail's supply at tt gave 312 uA into the second
+   stage's plate drivers and 119 uA into the first at 69 uA of load, about
+   6.5 times the load against 2 for a lossless two-stage ladder, and neither
+   wider drivers nor a longer delay changed it. At ss_cold a lossless ladder
+   from the 1.58 V that VBST then holds gives only -3.16 V. 70 uA at -3.2 V
+   is 224 uW, close to half of the gate-drive budget before any conversion
+   loss, so the next step is to cut the load (a narrower S6 in step-up, or
+   S6's step-up closing taken from VNEG) or to feed the second stage from
+   VNEG with a third stage on VDD.
+
+VNDD stress at ff_hot
+   The first VNDD rail reached 1.341 V at ff_hot on a plate driver kicked
+   while it switched during start-up. Smaller first stages (1/2 um) bring the
+   plates within 1.327 V; the input inverter's output still reaches 1.332 V,
+   12 mV over the rating.
+
+Whole pump on the revised drive
+   Each run below is ``make run-pump`` at tt (VIN 1.0 V, VDD 1.2 V, full
+   load) from the deck's starting levels, schematic. They are the attempts
+   at function_typical and vgh_min so far on the revised drive.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Circuit
+        - What happened
+      * - 1
+        - driver and rail cells as first built, trap, 1 us
+        - S1 and S2 never closed, S9's gate reached only -1.47 V and VGH fell
+          to 0.14 V
+      * - 2
+        - floating drivers of S1 to S4 working on their benches, rail
+          reservoirs started at their levels, trap, 1 us
+        - the sequencer gave three step-ups for every inverse (see the solver
+          note); S6 never closed in step-up and VGH fell from 1.87 to 0.87 V
+      * - 3
+        - as 2 on gear, with a resistor divider standing in for the
+          bandgap (scratch only), 1.2 us
+        - transfers alternate; S6 closed 15 to 20 ns into the step-up and VG9
+          sat at -1.4 to -1.5 V; VGH peaked at 2.06 V and fell
+      * - 4
+        - as 3, 2.4 us
+        - means over 200 ns from 1.6 to 2.4 us: VGH 2.103, 1.999, 1.874,
+          1.763 V and VGL -0.762, -0.660, -0.557, -0.455 V, VG9 -1.26 V
+      * - 5
+        - S6 and S9 closing in 1 to 2 ns, the bandgap that runs in the pump,
+          1.2 us
+        - VGH 1.78 V and VGL -1.05 V at 1.2 us, VG9 -1.45 V with its pump
+          firing every period
+
+   In every run the pump loses ground because VG9 does not carry S6's and
+   S9's refresh. With a -3.2 V source through 50 ohm standing in for VG9 (a
+   scratch experiment) the run stopped at 0.92 us on the VNDD rail's
+   isolated-well diode, so the pump has not yet been seen with a working
+   VG9.
+
+CPU time
+   One microsecond of the whole pump costs about 94 s of one core with trap
+   (run 1) and 184 s with gear at its default tolerance (run 4: 2.4 us in
+   441 s at tt). The logic alone, phase_gen and the sequencer, costs 30 s
+   for 1.55 us on gear. A pump run of 3.2 us is therefore about 10 minutes
+   of one core at tt and a rise run of 7 us about 22 minutes.
+
+Crossings
+   Run once outside CI, on the schematic: the specification's slow and cold
+   corner with the highest supplies (``CORNER=ss_cold VDD=1.05
+   VDD_LOGIC=1.32``), fast and hot with the lowest (``CORNER=ff_hot VDD=0.95
+   VDD_LOGIC=1.08``), and the passives against the transistors
+   (``ss_cold_passive``, ``ff_hot_passive``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - ss_cold, high supply
+        - ff_hot, low supply
+        - ss_cold_passive
+        - ff_hot_passive
+      * - phase_gen: gap, late delay (ns)
+        - 2.90, 3.00
+        - 4.35, 4.91
+        - 4.03, 3.99
+        - 3.48, 4.02
+      * - s5_drive: close, open (ns), Vgs (V)
+        - 5.2, 1.8, -2.37
+        - 7.7, 1.7, -2.03
+        - 6.9, 2.4, -2.03
+        - 6.3, 1.5, -2.37
+      * - float_s6 and float_s9 at ss_cold, high supply
+        - S6 closes in 1.30 ns (step-up), Vgs -2.920 V; S9's gate -3.196 V;
+          largest pair 3.292 V
+        - not run
+        - not run
+        - not run
+
+   Every gap stays within 2 to 6 ns. The other block benches have not been
+   run at the crossings yet (pending item crossings).
 
 Drawn core trial
    hamcap/layout.py draws cells/core_trial.sp from its netlist with the
