@@ -35,7 +35,31 @@ from VGH or VGL.
 
 ## Results
 
-RESULTS_TABLE
+The revised gate drive is built and each block works on its own bench, but
+the whole pump does not yet settle: VG9 cannot carry the refresh charge of
+S6 and S9 (about 70 uA), falls towards -1.5 V, and S6 and S9 then lose their
+drive. Every pump and rise row is therefore open in `signoff/pending`, and
+the design notes keep each run and attempt. The figures below name their run
+and whether they come from the schematic or from the extracted layout.
+
+| Figure | Run | View | Result | Limit or target | Row |
+|---|---|---|---|---|---|
+| VGH, VGL at 1.2 us, 200 / 100 uA | `make run-pump CORNER=tt PARAMS="stop_time=1.2u"` | schematic | 1.78 V, -1.05 V, still falling | at least 2.25 V, at most -1.5 V (VIN 0.95 V) | vgh_min, vgl_max, pending |
+| VG9 at 70 uA pulsed load | `make block-gate_rail`, tt / ss_cold / ss_hot | schematic | -2.888 / -2.664 / -2.607 V | -3.20 V within 50 mV | vg9_error, pending |
+| VREF | `make block-bandgap`, tt / ss_cold / ss_hot / ff_hot | schematic | 1.0394 / 1.0435 / 1.0444 / 1.0338 V | settled | |
+| S3 closed Vgs short of VB after step-up | `signoff run signoff/hamcap.toml` (float_s3), every corner | schematic | 7 to 40 mV | -50 to 100 mV | s3_vgs_short, met |
+| S3 well against VSS after the late tie | same, float_s3 | schematic | -1 to -5 mV | within 50 mV | s3_well_tie, met |
+| S1 closed Vgs after step-up | `make block-float_s1`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.189 / -2.006 / -1.979 / -2.361 V | VIN + VDD | |
+| S9 gate at the end of the inverse | `signoff run signoff/hamcap.toml` (float_s9), every corner | schematic | -3.180 to -3.195 V | -3.10 to -3.30 V | s9_gate_inverse, met |
+| S6 closed Vgs in step-up | `make block-float_s6`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.881 / -2.874 / -2.768 / -2.873 V | -3.1 V aimed at | pending s6_step_up_drive |
+| S6, S9 closing delay | `make block-float_s6`, `block-float_s9`, every corner | schematic | 1.4 to 2.1 ns, 1.1 to 1.4 ns | | |
+| Largest terminal pair, S6 and S9 drivers | same | schematic | 3.293 V | at most 3.3 V | |
+| S8 / S7 / S5 / S2 / S3 on-resistance through the drawn trial, worst corner | `signoff run signoff/core.toml` | extracted | 37.3 / 31.1 / 32.4 / 26.9 / 28.9 ohm (ss_hot) | at most 50 ohm | s8_ron, s7_ron, s5_ron, s2_ron, s3_ron, met |
+| Non-overlap gap at the phase generator | `make block-phase_gen`, corners and crossings | schematic | 2.90 to 5.37 ns | 2 to 6 ns | |
+| Sequencer | `make test` (Icarus, RTL and gates) | logic | 0 failures | 0 | sequencer_bench, sequencer_reset, met |
+
+The drawn trial (doc/core_trial.png) is 34455 um2 and holds one of each
+structure of the core; the whole core is not drawn yet.
 
 ## Commands
 
