@@ -354,8 +354,20 @@ Whole pump on the revised drive
         - VGH 1.78 V and VGL -1.05 V at 1.2 us, VG9 -1.45 V with its pump
           firing every period
 
-   In every run the pump loses ground because VG9 does not carry S6's and
-   S9's refresh. With a -3.2 V source through 50 ohm standing in for VG9 (a
+      * - 6
+        - as 5, in ``signoff run signoff/hamcap.toml`` (CI), 3.2 us from the
+          deck's starting levels
+        - at tt VGH 2.384 then 2.400 V and VGL -1.210 then -1.258 V over the
+          last two 0.4 us windows, still rising; at VIN 0.95 V 2.185 then
+          2.238 V when the bandgap's npn stopped the solver at 2.92 us; ss_cold
+          stopped at 0.48 us, ss_hot and ff_hot within 40 ps
+
+   At ss_hot the early stop was traced (a run saving from t = 0): VG9 is
+   started at -3.2 V by its capacitor's initial condition while VDD is still
+   at zero, so the shifters into VG9 are unpowered, S9's refresh switch sees
+   its gate 3 V above its source and conducts, and F and the well of S9 are
+   pulled below ground within 20 ps. In runs 1 to 5 the pump lost ground
+   because VG9 did not carry S6's and S9's refresh. With a -3.2 V source through 50 ohm standing in for VG9 (a
    scratch experiment) the run stopped at 0.92 us on the VNDD rail's
    isolated-well diode, so the pump has not yet been seen with a working
    VG9.

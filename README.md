@@ -35,16 +35,20 @@ from VGH or VGL.
 
 ## Results
 
-The revised gate drive is built and each block works on its own bench, but
-the whole pump does not yet settle: VG9 cannot carry the refresh charge of
-S6 and S9 (about 70 uA), falls towards -1.5 V, and S6 and S9 then lose their
-drive. Every pump and rise row is therefore open in `signoff/pending`, and
-the design notes keep each run and attempt. The figures below name their run
-and whether they come from the schematic or from the extracted layout.
+The revised gate drive is built and each block works on its own bench. In
+the sign-off run the whole pump reaches VGH 2.40 V and VGL -1.26 V at tt
+after 3.2 us, still rising, and the runs at the other corners stop on the
+solver: on the bandgap's npn, or, where VG9 starts at its level while its
+shifters are still unpowered, on S9's well pulled below ground. VG9 also
+misses its level at its real load (about 70 uA). Every pump and rise row is
+therefore open in `signoff/pending`, and the design notes keep each run and
+attempt. The figures below name their run and whether they come from the
+schematic or from the extracted layout.
 
 | Figure | Run | View | Result | Limit or target | Row |
 |---|---|---|---|---|---|
-| VGH, VGL at 1.2 us, 200 / 100 uA | `make run-pump CORNER=tt PARAMS="stop_time=1.2u"` | schematic | 1.78 V, -1.05 V, still falling | at least 2.25 V, at most -1.5 V (VIN 0.95 V) | vgh_min, vgl_max, pending |
+| VGH, VGL over the last two 0.4 us windows, 200 / 100 uA | `signoff run signoff/hamcap.toml`, pump at tt | schematic | 2.384, 2.400 V and -1.210, -1.258 V, not settled | at least 2.25 V (function_typical) | function_typical, pending |
+| VGH, VGL at VIN 0.95 V, same windows | same, pump at tt, VIN 0.95 V (stopped at 2.92 us) | schematic | 2.185, 2.238 V and -1.172, -1.185 V | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VG9 at 70 uA pulsed load | `make block-gate_rail`, tt / ss_cold / ss_hot | schematic | -2.888 / -2.664 / -2.607 V | -3.20 V within 50 mV | vg9_error, pending |
 | VREF | `make block-bandgap`, tt / ss_cold / ss_hot / ff_hot | schematic | 1.0394 / 1.0435 / 1.0444 / 1.0338 V | settled | |
 | S3 closed Vgs short of VB after step-up | `signoff run signoff/hamcap.toml` (float_s3), every corner | schematic | 7 to 40 mV | -50 to 100 mV | s3_vgs_short, met |
