@@ -449,6 +449,7 @@ class Floorplan:
         self.blocks = {}      # name: box, for the record
         self.rings = []       # placed isolboxes
         self.clearance = {}   # net: space its risers keep from other nets'
+        self.enlarged = {}    # isolbox: (w, l) drawn, where the schematic's cannot hold its devices
 
     # devices from the netlist
 
@@ -470,13 +471,19 @@ class Floorplan:
             return cap(self.library, device, units, column, flip, width)
         return resistor(self.library, device)
 
-    def isolbox(self, name, turned=False):
-        """An isolated p-well of the netlist, turned a quarter left if asked."""
+    def isolbox(self, name, turned=False, size=None):
+        """An isolated p-well of the netlist, turned a quarter left if asked.
+        size (w, l) draws it larger than the schematic, and is recorded."""
         device = self.device(name)
         if device.model != "isolbox":
             raise LayoutError(f"{name} is no isolbox")
-        return isolbox(self.library, um(device.params["l"]), um(device.params["w"]),
-                       device.terminals["isosub"], device.terminals["nwell"], device, turned)
+        width, length = um(device.params["w"]), um(device.params["l"])
+        if size and size != (width, length):
+            if size[0] < width or size[1] < length:
+                raise LayoutError(f"{name}: drawn {size}, smaller than the schematic's {(width, length)}")
+            self.enlarged[name] = size
+            width, length = size
+        return isolbox(self.library, length, width, device.terminals["isosub"], device.terminals["nwell"], device, turned)
 
     def realise(self, groups):
         """Have KLayout draw every PCell requested so far, then dress the MOS groups."""
@@ -584,20 +591,60 @@ class Floorplan:
             return WIDE_SPACE
         return max(WIDE_SPACE, self.clearance.get(net, 0.0), self.clearance.get(other, 0.0))
 
+    def layer_rects(self, layer):
+        """Every shape on a layer so far; the index grows with self.rects, which is only appended to."""
+        if not hasattr(self, "_index"):
+            self._index, self._indexed = defaultdict(list), 0
+        if self._indexed > len(self.rects):
+            self._index, self._indexed = defaultdict(list), 0
+        for rect in self.rects[self._indexed:]:
+            self._index[rect.layer].append(rect)
+        self._indexed = len(self.rects)
+        return self._index[layer]
+
     def free_x(self, net, x0, x1, y0, y1, prefer=None, width=0.4, layer="Metal4"):
         """The x nearest prefer (default the middle) in x0..x1 at which a
         vertical wire from y0 to y1 keeps clear of every other net's shapes."""
-        nearby = [rect for rect in self.rects if rect.layer == layer and rect.y1 > y0 - 1 and rect.y0 < y1 + 1]
-        count = int((x1 - x0 - width) / GRID + 1e-6) + 1
+        low, high = x0 + width / 2, x1 - width / 2
         centre = (x0 + x1) / 2 if prefer is None else prefer
-        for x in sorted((snap(x0 + width / 2 + i * GRID) for i in range(max(count, 0))), key=lambda x: abs(x - centre)):
-            probe = Rect(layer, x - width / 2, y0, x + width / 2, y1)
-            # A shape of the same net either overlaps the wire or keeps the
-            # spacing too, since a narrower gap is a notch.
-            if all(probe.gap(other) >= self.spacing(net, other.net) - 1e-6 or (other.net == net and probe.overlap(other))
-                   for other in nearby):
-                return x
-        raise LayoutError(f"no room for a {layer} wire of {net} between x = {x0:.2f} and {x1:.2f}, y = {y0:.2f} to {y1:.2f}")
+        blocked = []
+        for other in self.layer_rects(layer):
+            if other.y1 <= y0 - 1 or other.y0 >= y1 + 1 or other.x1 < x0 - 2 or other.x0 > x1 + 2:
+                continue
+            space = self.spacing(net, other.net) - 1e-6
+            dy = max(other.y0 - y1, y0 - other.y1, 0)
+            if dy >= space:
+                continue
+            reach = space if dy == 0 else math.sqrt(space * space - dy * dy)
+            if other.net == net and dy == 0:
+                # either overlapping or clear, since a narrower gap is a notch
+                blocked.append((other.x0 - width / 2 - reach, other.x0 - width / 2))
+                blocked.append((other.x1 + width / 2, other.x1 + width / 2 + reach))
+            else:
+                blocked.append((other.x0 - width / 2 - reach, other.x1 + width / 2 + reach))
+        blocked.sort()
+        free, start = [], low
+        for a, b in blocked:
+            if b <= start:
+                continue
+            if a > start:
+                free.append((start, min(a, high)))
+            start = max(start, b)
+            if start >= high:
+                break
+        if start <= high:
+            free.append((start, high))
+        best = None
+        for a, b in free:
+            a, b = math.ceil((a - 1e-9) / GRID - 1e-6) * GRID, math.floor((b + 1e-9) / GRID + 1e-6) * GRID
+            if a > b + 1e-9:
+                continue
+            x = snap(min(max(centre, a), b))
+            if best is None or abs(x - centre) < abs(best - centre):
+                best = x
+        if best is None:
+            raise LayoutError(f"no room for a {layer} wire of {net} between x = {x0:.2f} and {x1:.2f}, y = {y0:.2f} to {y1:.2f}")
+        return best
 
     def join(self, net, shapes, track=None, prefer=None, width=0.4):
         """Join Metal3 shapes of one net: by one Metal4 riser where they all
@@ -637,8 +684,13 @@ class Floorplan:
             for rect in self.rects:
                 if rect.layer == via:
                     placed[(int(rect.x0 // 2), int(rect.y0 // 2))].append(rect)
+            bins = defaultdict(list)
+            for b in by_layer[upper]:
+                for column in range(int(b.x0 // 10), int(b.x1 // 10) + 1):
+                    bins[column].append(b)
             for a in by_layer[lower]:
-                for b in by_layer[upper]:
+                candidates = {id(b): b for column in range(int(a.x0 // 10), int(a.x1 // 10) + 1) for b in bins[column]}
+                for b in candidates.values():
                     if a.net == b.net and (a.route or b.route) and (box := a.overlap(b)):
                         x0, y0, x1, y1 = box
                         for candidate in via_grid(via, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, space=0.29):
@@ -659,20 +711,25 @@ class Floorplan:
                     if (polygon.layer, polygon.datatype) == LAYERS[layer]:
                         (a, b), (c, d) = polygon.copy().rotate(rotation).bounding_box()
                         shapes.append(Rect(layer, snap(a + x + dx), snap(b + y + dy), snap(c + x + dx), snap(d + y + dy)))
+        # pairs are joined by their hull until no two shapes come too close
         for _ in range(len(shapes)):
-            joined = False
+            shapes.sort(key=lambda rect: rect.x0)
+            hulls, used = [], set()
             for i, a in enumerate(shapes):
-                for b in shapes[i + 1:]:
-                    if 0 < a.gap(b) < space and not a.overlap(b):
-                        hull = Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1))
-                        shapes = [shape for shape in shapes if shape is not a and shape is not b] + [hull]
-                        self.rects.append(hull)
-                        joined = True
+                if i in used:
+                    continue
+                for j in range(i + 1, len(shapes)):
+                    b = shapes[j]
+                    if b.x0 > a.x1 + space:
                         break
-                if joined:
-                    break
-            if not joined:
+                    if j not in used and 0 < a.gap(b) < space and not a.overlap(b):
+                        hulls.append(Rect(layer, min(a.x0, b.x0), min(a.y0, b.y0), max(a.x1, b.x1), max(a.y1, b.y1)))
+                        used.update((i, j))
+                        break
+            if not hulls:
                 break
+            self.rects += hulls
+            shapes = [shape for i, shape in enumerate(shapes) if i not in used] + hulls
 
     # checks
 
@@ -716,7 +773,7 @@ class Floorplan:
                 continue
             count, finger, length, box = pieces[0]
             if device.model in ("isolbox", "rppd", "rhigh", "rsil"):
-                size = (um(device.params["w"]), um(device.params["l"]))
+                size = self.enlarged.get(name, (um(device.params["w"]), um(device.params["l"])))
                 if size != (finger, length):
                     problems.append(f"{name}: drawn {finger} by {length} um, schematic {size}")
                 continue

@@ -6,6 +6,7 @@
 import argparse
 import math
 import sys
+from collections import defaultdict
 
 from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots, snap, um
 from hamcap.schematic import SchematicError, read_cell, write_drawn
@@ -869,7 +870,228 @@ def core_trial(fp):
     fp.wire("VIN", "Metal4", vin_strap.x1 - 1.0, vin_strap.y0, ring.x0 + 3.0, ring.y1)
 
 
-BLOCKS = {"core_trial": core_trial}
+
+# The whole core: every block a cluster of domains in one row, one shared
+# channel above the row and the capacitors above the channel.
+
+# Top-level instances in the row, from the a1 end to the VGL end, each
+# switch with the drivers that serve it alone beside it. The shifters that
+# several switches share stand between the switches that they serve.
+CORE_ROW = [["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"], ["xhchg", "xhlate", "xlndd"], ["xs2"],
+            ["xs6", "xhtie6", "xhinvl"], ["xs3"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"],
+            ["xs4"], ["xs5"], ["xs9"], ["xclamp"]]
+DOMAIN_GAP = WELL_TO_WELL
+ROW_GAP = 1.0
+LEAN_FROM = 100.0      # um of switch width from which stripes rise only under their own band
+TIE_ROOM = 1.3         # a free column left of each row for the tie's riser
+PADS_BELOW = 1.7       # active edge above the tie's top, room for the pads of short fingers
+
+
+def mos_group(fp, name):
+    device = fp.device(name)
+    fingers = int(device.params.get("ng", 1))
+    reach = {1: 1.0, 2: 0.6}.get(fingers, 0.0)
+    return fp.mos(name, reach=reach, lean=um(device.params["w"]) >= LEAN_FROM)
+
+
+def domains_of(fp, names):
+    """Devices by the well they stand in: ('sub', model) on the substrate,
+    ('iso', isolbox) in an isolated p-well, ('well', net, model) in an n-well,
+    and the capacitors apart."""
+    boxes = {}
+    for name in names:
+        device = fp.device(name)
+        if device.model == "isolbox":
+            boxes.setdefault(device.terminals["isosub"], name)
+    domains, caps = {}, []
+    for name in names:
+        device = fp.device(name)
+        if device.model == "isolbox":
+            domains.setdefault(("iso", name), [])
+        elif device.model == "cap_cmim":
+            caps.append(name)
+        elif device.model.endswith("nmos"):
+            bulk = device.terminals["b"]
+            if bulk == "VSS":
+                key = ("sub", device.model)
+            elif bulk in boxes:
+                key = ("iso", boxes[bulk])
+            else:
+                raise LayoutError(f"{name}: no isolbox on its bulk {bulk} in its block")
+            domains.setdefault(key, []).append(name)
+        elif device.model.endswith("pmos"):
+            domains.setdefault(("well", device.terminals["b"], device.model), []).append(name)
+        else:
+            raise LayoutError(f"{name}: {device.model} is not drawn in the core")
+    return domains, caps
+
+
+def row_width(groups):
+    return sum(group.width for group in groups) + ROW_GAP * max(len(groups) - 1, 0)
+
+
+def put_row(fp, groups, left, bottom):
+    placed = []
+    for group in groups:
+        placed.append(fp.put(group, left - group.box[0], bottom))
+        left = placed[-1].box[2] + ROW_GAP
+    return placed
+
+
+def draw_domain(fp, key, groups, x):
+    """One domain with its left edge at x and its bottom at y = 0: a tie
+    along the bottom, then one row of devices, gates up. Returns the box,
+    the placed shapes that carry pins, and the tie."""
+    width = row_width(groups)
+    top = max((group.box[3] for group in groups), default=0.0)
+    if key[0] == "iso":
+        device = fp.device(key[1])
+        need_x = TIE_ROOM + 0.7 + width + 1.2
+        need_y = 0.7 + 1.0 + PADS_BELOW + top + 1.2
+        w, l = um(device.params["w"]), um(device.params["l"])
+        # lying (l along x) or turned (w along x), whichever grows least
+        options = []
+        for turned in (False, True):
+            across, up = (w, l) if turned else (l, w)
+            across, up = max(across, snap(math.ceil((need_x + 2.1) * 10) / 10)), max(up, snap(math.ceil((need_y + 2.1) * 10) / 10))
+            size = (across, up) if turned else (up, across)
+            options.append((size[0] * size[1], turned, size))
+        _, turned, size = min(options)
+        placed = fp.place(fp.isolbox(key[1], turned=turned, size=size), x, 0.0)
+        ix, iy, ix1, iy1 = placed.inside
+        tie = fp.place(fp.tie("ptap1", ix1 - ix - 1.4, 1.0, placed.isosub), ix + 0.7, iy + 0.7)
+        row = put_row(fp, groups, ix + 0.7 + TIE_ROOM, iy + 1.7 + PADS_BELOW)
+        strip = pin(placed, placed.ring_net)
+        return placed.box, row, [tie, strip]
+
+    bulk = "VSS" if key[0] == "sub" else key[1]
+    margin = 0.62 if key[0] == "well" else 0.0
+    kind = "ntap1" if key[0] == "well" else "ptap1"
+    tie_x = x + margin + 0.24
+    row = put_row(fp, groups, tie_x + TIE_ROOM, 1.0 + 1.0 + PADS_BELOW)
+    right = max(group.box[2] for group in row)
+    tie = fp.place(fp.tie(kind, snap(right - tie_x), 1.0, bulk), tie_x, 1.0)
+    top = max([group.box[3] for group in row] + [tie.box[3]])
+    ties = [tie]
+    # LU.a: no p+ in a well more than 20 um from its tie, so a tall row
+    # gets a second tie along its top
+    if key[0] == "well" and top - tie.box[3] > 18.0:
+        ties.append(fp.place(fp.tie(kind, snap(right - tie_x), 1.0, bulk), tie_x, top + 0.6))
+        top = ties[-1].box[3]
+    box = (x, 0.0, right + margin, top + margin)
+    if key[0] == "well":
+        fp.well(bulk, x, 1.0 - 0.24 - 0.62, box[2], box[3])
+    return box, row, ties
+
+
+def pins_of(shape_or_group):
+    if isinstance(shape_or_group, Rect):
+        return [shape_or_group]
+    return [rect for rect in shape_or_group.rects if rect.layer == "Metal3" and rect.net]
+
+
+def left_edge(intervals, gap=1.0):
+    """Levels for (net, x0, x1), so that no two on one level come within gap."""
+    ends, levels = [], {}
+    for net, x0, x1 in sorted(intervals, key=lambda item: (item[1], item[2])):
+        for level, end in enumerate(ends):
+            if end + gap <= x0:
+                ends[level] = x1
+                levels[net] = level
+                break
+        else:
+            levels[net] = len(ends)
+            ends.append(x1)
+    return levels, len(ends)
+
+
+def core(fp):
+    names = list(fp.netlist)
+    order = [instance for cluster in CORE_ROW for instance in cluster]
+    stray = sorted({name.split(".")[0] for name in names} - set(order))
+    if stray:
+        raise LayoutError(f"instances with no place in the core's row: {', '.join(stray)}")
+
+    # devices of every cluster, drawn in one KLayout run
+    clusters = []
+    for cluster in CORE_ROW:
+        members = [name for name in names if name.split(".")[0] in cluster]
+        domains, caps = domains_of(fp, members)
+        groups = {key: [mos_group(fp, name) for name in found] for key, found in domains.items()}
+        clusters.append((cluster, groups, caps))
+    fp.realise([group for _, groups, _ in clusters for row in groups.values() for group in row])
+
+    # nets of latch nodes keep their risers apart
+    for name, device in fp.netlist.items():
+        if name.endswith(".xl.xcs") or name.endswith(".xl.xcr"):
+            fp.clearance[device.terminals["plus"]] = 0.4
+
+    # the row
+    x, pins, cap_plan = 0.0, [], []
+    for cluster, groups, caps in clusters:
+        start = x
+        order = sorted(groups, key=lambda key: ({"sub": 0, "well": 1, "iso": 2}[key[0]], -row_width(groups[key])))
+        for key in order:
+            box, row, extra = draw_domain(fp, key, groups[key], x)
+            pins += [rect for group in row for rect in pins_of(group)]
+            pins += [rect for shape in extra for rect in pins_of(shape)]
+            x = box[2] + DOMAIN_GAP
+        fp.blocks[" ".join(cluster)] = (start, 0.0, x - DOMAIN_GAP, 0.0)
+        cap_plan.append((cluster, start, caps))
+    row_top = max(group.box[3] + dy for group, dx, dy in fp.groups) if fp.groups else 0.0
+    row_top = max([row_top] + [rect.y1 for rect in fp.rects])
+
+    # capacitors: cut into plates of at most MIM_AREA, then laid out in x
+    plates, left = [], 0.0
+    for cluster, start, caps in cap_plan:
+        left = max(left, start)
+        for name in caps:
+            device = fp.device(name)
+            units = math.ceil(um(device.params["w"]) * um(device.params["l"]) / MIM_AREA)
+            for _ in range(units):
+                group = fp.passive(name, units=units)
+                plates.append((group, left))
+                left += group.width + 1.5
+
+    # levels: capacitor nets at the top of the channel, the rest below
+    reach = defaultdict(list)
+    for rect in pins:
+        reach[rect.net].append((rect.x0, rect.x1))
+    for group, gx in plates:
+        for rect in pins_of(group):
+            reach[rect.net].append((rect.x0 - group.box[0] + gx, rect.x1 - group.box[0] + gx))
+    cap_nets = {rect.net for group, _ in plates for rect in pins_of(group)}
+    spans = {net: (min(a for a, _ in xs), max(b for _, b in xs)) for net, xs in reach.items()}
+    lower, count_low = left_edge([(net, *span) for net, span in spans.items() if net not in cap_nets])
+    upper, count_high = left_edge([(net, *span) for net, span in spans.items() if net in cap_nets])
+    base = row_top + 1.2
+    level = {net: base + 0.3 + index * TRACK for net, index in lower.items()}
+    level.update({net: base + 0.3 + (count_low + index) * TRACK for net, index in upper.items()})
+    channel_top = base + 0.3 + (count_low + count_high) * TRACK + 1.0
+
+    for group, gx in plates:
+        placed = fp.place(group, gx, channel_top + 1.5)
+        pins += pins_of(placed)
+
+    # risers from every pin to its net's track; four on a long band
+    buses = defaultdict(list)
+    for rect in pins:
+        if rect.x1 - rect.x0 > 20.0:
+            buses[rect.net] += [(rect, rect.x0 + fraction * (rect.x1 - rect.x0)) for fraction in (0.1, 0.37, 0.63, 0.9)]
+        else:
+            buses[rect.net].append((rect, None))
+    channel(fp, [(net, level[net], shapes) for net, shapes in buses.items()])
+
+    for port in fp.ports:
+        if port not in level:
+            raise LayoutError(f"port {port} has no pin in the core")
+        track = max((rect for rect in fp.layer_rects("Metal3") if rect.net == port and rect.route
+                     and abs((rect.y0 + rect.y1) / 2 - level[port]) < 1e-6), key=lambda rect: rect.x1 - rect.x0)
+        fp.label(port, "Metal3", (track.x0 + track.x1) / 2, level[port])
+    fp.blocks["channel"] = (0.0, base, x - DOMAIN_GAP, channel_top)
+
+
+BLOCKS = {"core_trial": core_trial, "core": core}
 
 
 def draw(cell, out):
