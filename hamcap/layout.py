@@ -816,12 +816,14 @@ def bus(fp, net, pins, level):
     return places
 
 
-def channel(fp, buses):
-    """Tracks for (net, level, [(shape, preferred x)]), the risers of the
-    narrowest shapes placed first, since they have the least choice."""
-    risers = sorted(((shape.x1 - shape.x0, index, net, level, shape, prefer)
+def channel(fp, buses, first=()):
+    """Tracks for (net, level, [(shape, preferred x)]). The risers of pads
+    under a micron go first, then those of the shapes in first (by id),
+    then the rest from the narrowest, since they have the least choice."""
+    risers = sorted(((shape.x1 - shape.x0 > 1.0, id(shape) not in first, shape.x1 - shape.x0, index, net, level, shape, prefer)
                      for index, (net, level, pins) in enumerate(buses) for shape, prefer in pins),
-                    key=lambda item: item[:2])
+                    key=lambda item: item[:4])
+    risers = [item[2:] for item in risers]
     places = {}
     for _, _, net, level, shape, prefer in risers:
         places.setdefault((net, level), []).extend(fp.join(net, [shape], level, prefer=prefer))
@@ -874,12 +876,14 @@ def core_trial(fp):
 # The whole core: every block a cluster of domains in one row, one shared
 # channel above the row and the capacitors above the channel.
 
-# Top-level instances in the row, from the a1 end to the VGL end, each
-# switch with the drivers that serve it alone beside it. The shifters that
-# several switches share stand between the switches that they serve.
-CORE_ROW = [["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"], ["xhchg", "xhlate", "xlndd"], ["xs2"],
-            ["xs6", "xhtie6", "xhinvl"], ["xs3"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"],
-            ["xs4"], ["xs5"], ["xs9"], ["xclamp"]]
+# Top-level instances in four bands, each switch with the drivers that
+# serve it alone beside it. The switches on a1 (S8, S7, S1) share the first
+# band, those on b2 (S4, S5, S9) the last, and the shifters that several
+# switches share stand between the switches that they serve.
+CORE_BANDS = [[["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"], ["xhchg", "xhlate", "xlndd"]],
+              [["xs2"], ["xs6", "xhtie6", "xhinvl"]],
+              [["xs3"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"]],
+              [["xs4"], ["xs5"], ["xs9"], ["xclamp"]]]
 DOMAIN_GAP = WELL_TO_WELL
 ROW_GAP = 1.0
 LEAN_FROM = 100.0      # um of switch width from which stripes rise only under their own band
@@ -890,7 +894,7 @@ PADS_BELOW = 1.7       # active edge above the tie's top, room for the pads of s
 def mos_group(fp, name):
     device = fp.device(name)
     fingers = int(device.params.get("ng", 1))
-    reach = {1: 1.0, 2: 0.6}.get(fingers, 0.0)
+    reach = {1: 1.6, 2: 1.0}.get(fingers, 0.0)
     return fp.mos(name, reach=reach, lean=um(device.params["w"]) >= LEAN_FROM)
 
 
@@ -938,8 +942,8 @@ def put_row(fp, groups, left, bottom):
     return placed
 
 
-def draw_domain(fp, key, groups, x):
-    """One domain with its left edge at x and its bottom at y = 0: a tie
+def draw_domain(fp, key, groups, x, y):
+    """One domain with its lower left corner at (x, y): a tie
     along the bottom, then one row of devices, gates up. Returns the box,
     the placed shapes that carry pins, and the tie."""
     width = row_width(groups)
@@ -957,7 +961,7 @@ def draw_domain(fp, key, groups, x):
             size = (across, up) if turned else (up, across)
             options.append((size[0] * size[1], turned, size))
         _, turned, size = min(options)
-        placed = fp.place(fp.isolbox(key[1], turned=turned, size=size), x, 0.0)
+        placed = fp.place(fp.isolbox(key[1], turned=turned, size=size), x, y)
         ix, iy, ix1, iy1 = placed.inside
         tie = fp.place(fp.tie("ptap1", ix1 - ix - 1.4, 1.0, placed.isosub), ix + 0.7, iy + 0.7)
         row = put_row(fp, groups, ix + 0.7 + TIE_ROOM, iy + 1.7 + PADS_BELOW)
@@ -968,9 +972,9 @@ def draw_domain(fp, key, groups, x):
     margin = 0.62 if key[0] == "well" else 0.0
     kind = "ntap1" if key[0] == "well" else "ptap1"
     tie_x = x + margin + 0.24
-    row = put_row(fp, groups, tie_x + TIE_ROOM, 1.0 + 1.0 + PADS_BELOW)
+    row = put_row(fp, groups, tie_x + TIE_ROOM, y + 1.0 + 1.0 + PADS_BELOW)
     right = max(group.box[2] for group in row)
-    tie = fp.place(fp.tie(kind, snap(right - tie_x), 1.0, bulk), tie_x, 1.0)
+    tie = fp.place(fp.tie(kind, snap(right - tie_x), 1.0, bulk), tie_x, y + 1.0)
     top = max([group.box[3] for group in row] + [tie.box[3]])
     ties = [tie]
     # LU.a: no p+ in a well more than 20 um from its tie, so a tall row
@@ -978,9 +982,9 @@ def draw_domain(fp, key, groups, x):
     if key[0] == "well" and top - tie.box[3] > 18.0:
         ties.append(fp.place(fp.tie(kind, snap(right - tie_x), 1.0, bulk), tie_x, top + 0.6))
         top = ties[-1].box[3]
-    box = (x, 0.0, right + margin, top + margin)
+    box = (x, y, right + margin, top + margin)
     if key[0] == "well":
-        fp.well(bulk, x, 1.0 - 0.24 - 0.62, box[2], box[3])
+        fp.well(bulk, x, y + 1.0 - 0.24 - 0.62, box[2], box[3])
     return box, row, ties
 
 
@@ -1005,90 +1009,185 @@ def left_edge(intervals, gap=1.0):
     return levels, len(ends)
 
 
-def core(fp):
-    names = list(fp.netlist)
-    order = [instance for cluster in CORE_ROW for instance in cluster]
-    stray = sorted({name.split(".")[0] for name in names} - set(order))
-    if stray:
-        raise LayoutError(f"instances with no place in the core's row: {', '.join(stray)}")
-
-    # devices of every cluster, drawn in one KLayout run
-    clusters = []
-    for cluster in CORE_ROW:
-        members = [name for name in names if name.split(".")[0] in cluster]
-        domains, caps = domains_of(fp, members)
-        groups = {key: [mos_group(fp, name) for name in found] for key, found in domains.items()}
-        clusters.append((cluster, groups, caps))
-    fp.realise([group for _, groups, _ in clusters for row in groups.values() for group in row])
-
-    # nets of latch nodes keep their risers apart
-    for name, device in fp.netlist.items():
+def latch_nets(fp, members):
+    """The nodes of each floating latch in a block and the kicks into them."""
+    nodes, kicks = set(), set()
+    for name in members:
         if name.endswith(".xl.xcs") or name.endswith(".xl.xcr"):
-            fp.clearance[device.terminals["plus"]] = 0.4
+            device = fp.device(name)
+            nodes.add(device.terminals["plus"])
+            kicks.add(device.terminals["minus"])
+    return nodes, kicks
 
-    # the row
-    x, pins, cap_plan = 0.0, [], []
+
+def arrange(groups, nodes, kicks):
+    """Domains in order, and each domain's devices in order. The latch is
+    kept small: the domains that hold its devices meet in the middle, with
+    those devices at the ends that face each other, since wiring on a latch
+    node takes from the kick that flips it (the extracted trial needed a
+    90 fF kick against 26 fF of wiring)."""
+    def count(key, nets):
+        return sum(1 for group in groups[key] if set(group.devices[0][0].nets) & nets)
+
+    def facing(key, nets, right):
+        inside = [group for group in groups[key] if set(group.devices[0][0].nets) & nets]
+        outside = [group for group in groups[key] if group not in inside]
+        return outside + inside if right else inside + outside
+
+    plain = sorted((key for key in groups if not count(key, nodes | kicks)),
+                   key=lambda key: ({"sub": 0, "well": 1, "iso": 2}[key[0]], -row_width(groups[key])))
+    kick = [key for key in groups if count(key, kicks) and not count(key, nodes)]
+    high = [key for key in groups if count(key, nodes) and key[0] == "well"]
+    low = sorted((key for key in groups if count(key, nodes) and key[0] != "well"), key=lambda key: -count(key, nodes))
+    order = plain + kick + high + low
+    rows = {key: groups[key] for key in plain}
+    rows.update({key: facing(key, nodes | kicks, True) for key in kick + high})
+    rows.update({key: facing(key, nodes | kicks, False) for key in low})
+    return [(key, rows[key]) for key in order]
+
+
+def draw_band(fp, clusters, y):
+    """One band from y: the clusters' domains in a row, then the capacitors'
+    plates laid out in x above where the channel will be, each near the
+    devices on its nets. Returns the pins, the plates (group, x) and the
+    row's top."""
+    x, pins, wanted = 0.0, [], []
     for cluster, groups, caps in clusters:
         start = x
-        order = sorted(groups, key=lambda key: ({"sub": 0, "well": 1, "iso": 2}[key[0]], -row_width(groups[key])))
-        for key in order:
-            box, row, extra = draw_domain(fp, key, groups[key], x)
-            pins += [rect for group in row for rect in pins_of(group)]
+        nodes, kicks = latch_nets(fp, caps)
+        for key, row in arrange(groups, nodes, kicks):
+            box, placed, extra = draw_domain(fp, key, row, x, y)
+            pins += [rect for group in placed for rect in pins_of(group)]
             pins += [rect for shape in extra for rect in pins_of(shape)]
             x = box[2] + DOMAIN_GAP
-        fp.blocks[" ".join(cluster)] = (start, 0.0, x - DOMAIN_GAP, 0.0)
-        cap_plan.append((cluster, start, caps))
-    row_top = max(group.box[3] + dy for group, dx, dy in fp.groups) if fp.groups else 0.0
-    row_top = max([row_top] + [rect.y1 for rect in fp.rects])
-
-    # capacitors: cut into plates of at most MIM_AREA, then laid out in x
-    plates, left = [], 0.0
-    for cluster, start, caps in cap_plan:
-        left = max(left, start)
+        fp.blocks[" ".join(cluster)] = (start, y, x - DOMAIN_GAP, y)
         for name in caps:
             device = fp.device(name)
             units = math.ceil(um(device.params["w"]) * um(device.params["l"]) / MIM_AREA)
             for _ in range(units):
-                group = fp.passive(name, units=units)
-                plates.append((group, left))
-                left += group.width + 1.5
+                wanted.append((fp.passive(name, units=units), start))
 
-    # levels: capacitor nets at the top of the channel, the rest below
-    reach = defaultdict(list)
+    # capacitors cut into plates of at most MIM_AREA, each centred over the
+    # pins of its nets where the plates before it leave room
+    centre = defaultdict(list)
     for rect in pins:
-        reach[rect.net].append((rect.x0, rect.x1))
-    for group, gx in plates:
-        for rect in pins_of(group):
-            reach[rect.net].append((rect.x0 - group.box[0] + gx, rect.x1 - group.box[0] + gx))
-    cap_nets = {rect.net for group, _ in plates for rect in pins_of(group)}
-    spans = {net: (min(a for a, _ in xs), max(b for _, b in xs)) for net, xs in reach.items()}
-    lower, count_low = left_edge([(net, *span) for net, span in spans.items() if net not in cap_nets])
-    upper, count_high = left_edge([(net, *span) for net, span in spans.items() if net in cap_nets])
-    base = row_top + 1.2
-    level = {net: base + 0.3 + index * TRACK for net, index in lower.items()}
-    level.update({net: base + 0.3 + (count_low + index) * TRACK for net, index in upper.items()})
-    channel_top = base + 0.3 + (count_low + count_high) * TRACK + 1.0
+        centre[rect.net].append((rect.x0 + rect.x1) / 2)
+    plates = []
+    for group, start in wanted:
+        device = group.devices[0][0]
+        xs = [value for terminal in ("plus", "minus") for value in centre.get(device.terminals[terminal], [])]
+        target = sum(xs) / len(xs) if xs else start
+        plates.append((target - group.width / 2, group))
+    plates.sort(key=lambda item: item[0])
+    placed, left = [], 0.0
+    for target, group in plates:
+        left = max(left, target)
+        placed.append((group, left))
+        left += group.width + 1.5
 
-    for group, gx in plates:
-        placed = fp.place(group, gx, channel_top + 1.5)
-        pins += pins_of(placed)
+    top = max(rect.y1 for rect in fp.rects if rect.y0 >= y - 1e-6)
+    top = max([top] + [group.box[3] + dy for group, dx, dy in fp.groups if group.box[1] + dy >= y - 1e-6])
+    return pins, placed, top
 
-    # risers from every pin to its net's track; four on a long band
-    buses = defaultdict(list)
-    for rect in pins:
-        if rect.x1 - rect.x0 > 20.0:
-            buses[rect.net] += [(rect, rect.x0 + fraction * (rect.x1 - rect.x0)) for fraction in (0.1, 0.37, 0.63, 0.9)]
-        else:
-            buses[rect.net].append((rect, None))
-    channel(fp, [(net, level[net], shapes) for net, shapes in buses.items()])
+
+def core(fp):
+    names = list(fp.netlist)
+    order = [instance for band in CORE_BANDS for cluster in band for instance in cluster]
+    stray = sorted({name.split(".")[0] for name in names} - set(order))
+    if stray:
+        raise LayoutError(f"instances with no place in the core: {', '.join(stray)}")
+
+    # devices of every cluster, drawn in one KLayout run
+    bands = []
+    for band in CORE_BANDS:
+        clusters = []
+        for cluster in band:
+            members = [name for name in names if name.split(".")[0] in cluster]
+            domains, caps = domains_of(fp, members)
+            groups = {key: [mos_group(fp, name) for name in found] for key, found in domains.items()}
+            clusters.append((cluster, groups, caps))
+        bands.append(clusters)
+    fp.realise([group for clusters in bands for _, groups, _ in clusters for row in groups.values() for group in row])
+
+    # latch nodes keep their risers apart
+    for name, device in fp.netlist.items():
+        if name.endswith(".xl.xcs") or name.endswith(".xl.xcr"):
+            fp.clearance[device.terminals["plus"]] = 0.4
+
+    # Nets with pins in more than one band run on a spine of Metal4 trunks
+    # left of the bands, and on their own tracks out to it in each band.
+    band_nets = []
+    for clusters in bands:
+        found = set()
+        for _, groups, caps in clusters:
+            for row in groups.values():
+                for group in row:
+                    found |= {rect.net for rect in pins_of(group)}
+            found |= {fp.device(name).terminals[terminal] for name in caps for terminal in ("plus", "minus")}
+            found |= {fp.device(key[1]).terminals[terminal] for key in groups if key[0] == "iso" for terminal in ("isosub", "nwell")}
+            found |= {"VSS"} | {key[1] for key in groups if key[0] == "well"}
+        band_nets.append(found)
+    spine = sorted({net for i, a in enumerate(band_nets) for b in band_nets[i + 1:] for net in a & b},
+                   key=lambda net: (net not in fp.ports, net))
+    spine_x = {net: -2.0 - index * TRACK for index, net in enumerate(spine)}
+
+    y, levels, tracks = 0.0, {}, defaultdict(list)
+    for clusters in bands:
+        pins, plates, row_top = draw_band(fp, clusters, y)
+
+        # levels: capacitor nets at the top of the channel, the rest below
+        reach = defaultdict(list)
+        for rect in pins:
+            reach[rect.net].append((rect.x0, rect.x1))
+        for group, gx in plates:
+            for rect in pins_of(group):
+                reach[rect.net].append((rect.x0 - group.box[0] + gx, rect.x1 - group.box[0] + gx))
+        cap_nets = {rect.net for group, _ in plates for rect in pins_of(group)}
+        spans = {net: (spine_x[net] - 0.5 if net in spine_x else min(a for a, _ in xs), max(b for _, b in xs))
+                 for net, xs in reach.items()}
+        lower, count_low = left_edge([(net, *span) for net, span in spans.items() if net not in cap_nets])
+        upper, count_high = left_edge([(net, *span) for net, span in spans.items() if net in cap_nets])
+        base = row_top + 1.2
+        level = {net: base + 0.3 + index * TRACK for net, index in lower.items()}
+        level.update({net: base + 0.3 + (count_low + index) * TRACK for net, index in upper.items()})
+        channel_top = base + 0.3 + (count_low + count_high) * TRACK + 1.0
+
+        # The capacitors' risers come down only to the upper tracks, so they
+        # go first and the risers from below pass them.
+        cap_top, first = channel_top, set()
+        for group, gx in plates:
+            placed = fp.place(group, gx, channel_top + 1.5)
+            pins += pins_of(placed)
+            first |= {id(rect) for rect in pins_of(placed)}
+            cap_top = max(cap_top, placed.box[3])
+
+        # risers from every pin to its net's track; four on a long band
+        buses = defaultdict(list)
+        for rect in pins:
+            if rect.x1 - rect.x0 > 20.0:
+                buses[rect.net] += [(rect, rect.x0 + fraction * (rect.x1 - rect.x0)) for fraction in (0.1, 0.37, 0.63, 0.9)]
+            else:
+                buses[rect.net].append((rect, None))
+        channel(fp, [(net, level[net], shapes) for net, shapes in buses.items()], first)
+        for net in level:
+            if net in spine_x:
+                fp.track(net, level[net], spine_x[net] - 0.2, spans[net][1])
+                tracks[net].append(level[net])
+        levels.update({net: value for net, value in level.items() if net not in levels})
+        fp.blocks[f"channel at y = {base:.0f}"] = (0.0, base, max(rect.x1 for rect in pins), channel_top)
+        y = cap_top + 3.0
+
+    # the spine
+    for net, found in tracks.items():
+        if len(found) > 1:
+            fp.trunk(net, spine_x[net], min(found) - 0.2, max(found) + 0.2)
 
     for port in fp.ports:
-        if port not in level:
+        if port not in levels:
             raise LayoutError(f"port {port} has no pin in the core")
         track = max((rect for rect in fp.layer_rects("Metal3") if rect.net == port and rect.route
-                     and abs((rect.y0 + rect.y1) / 2 - level[port]) < 1e-6), key=lambda rect: rect.x1 - rect.x0)
-        fp.label(port, "Metal3", (track.x0 + track.x1) / 2, level[port])
-    fp.blocks["channel"] = (0.0, base, x - DOMAIN_GAP, channel_top)
+                     and abs((rect.y0 + rect.y1) / 2 - levels[port]) < 1e-6), key=lambda rect: rect.x1 - rect.x0)
+        fp.label(port, "Metal3", (track.x0 + track.x1) / 2, levels[port])
 
 
 BLOCKS = {"core_trial": core_trial, "core": core}
