@@ -876,14 +876,16 @@ def core_trial(fp):
 # The whole core: every block a cluster of domains in one row, one shared
 # channel above the row and the capacitors above the channel.
 
-# Top-level instances in four bands, each switch with the drivers that
+# Top-level instances in five bands, each switch with the drivers that
 # serve it alone beside it. The switches on a1 (S8, S7, S1) share the first
-# band, those on b2 (S4, S5, S9) the last, and the shifters that several
-# switches share stand between the switches that they serve.
-CORE_BANDS = [[["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"], ["xhchg", "xhlate", "xlndd"]],
+# band, S5 and S9 on b2 the fourth. The shifters into VNDD, VNEG and VG9
+# have pmos of 30 um fingers and stand in a band of their own, so that the
+# risers from the switches' latches stay short.
+CORE_BANDS = [[["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"]],
               [["xs2"], ["xs6", "xhtie6", "xhinvl"]],
-              [["xs3"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"]],
-              [["xs4"], ["xs5"], ["xs9"], ["xclamp"]]]
+              [["xs3"], ["xs4"]],
+              [["xs5"], ["xs9"], ["xclamp"]],
+              [["xhchg", "xhlate", "xlndd"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"]]]
 DOMAIN_GAP = WELL_TO_WELL
 ROW_GAP = 1.0
 LEAN_FROM = 100.0      # um of switch width from which stripes rise only under their own band
@@ -891,11 +893,18 @@ TIE_ROOM = 1.3         # a free column left of each row for the tie's riser
 PADS_BELOW = 1.7       # active edge above the tie's top, room for the pads of short fingers
 
 
-def mos_group(fp, name):
+def mos_group(fp, name, nodes=()):
+    """A device in a row of its own fingers. A single finger on a latch node
+    has that node's stripe on the side that faces the rest of the latch:
+    the right in an n-well, the left in a p-well."""
     device = fp.device(name)
     fingers = int(device.params.get("ng", 1))
     reach = {1: 1.6, 2: 1.0}.get(fingers, 0.0)
-    return fp.mos(name, reach=reach, lean=um(device.params["w"]) >= LEAN_FROM)
+    stripes = None
+    drain, source = device.terminals["d"], device.terminals["s"]
+    if fingers == 1 and (drain in nodes) != (source in nodes):
+        stripes = [drain, source] if (drain in nodes) == device.model.endswith("nmos") else [source, drain]
+    return fp.mos(name, reach=reach, lean=um(device.params["w"]) >= LEAN_FROM, stripes=stripes)
 
 
 def domains_of(fp, names):
@@ -1030,9 +1039,9 @@ def arrange(groups, nodes, kicks):
         return sum(1 for group in groups[key] if set(group.devices[0][0].nets) & nets)
 
     def facing(key, nets, right):
-        inside = [group for group in groups[key] if set(group.devices[0][0].nets) & nets]
+        inside = sorted((group for group in groups[key] if set(group.devices[0][0].nets) & nets), key=lambda group: group.width)
         outside = [group for group in groups[key] if group not in inside]
-        return outside + inside if right else inside + outside
+        return outside + inside[::-1] if right else inside + outside
 
     plain = sorted((key for key in groups if not count(key, nodes | kicks)),
                    key=lambda key: ({"sub": 0, "well": 1, "iso": 2}[key[0]], -row_width(groups[key])))
@@ -1072,18 +1081,22 @@ def draw_band(fp, clusters, y):
     centre = defaultdict(list)
     for rect in pins:
         centre[rect.net].append((rect.x0 + rect.x1) / 2)
-    plates = []
+    # smallest first, so that a coupling pair lands over its latch and the
+    # bootstrap plates take what is left
+    wanted.sort(key=lambda item: item[0].width * item[0].height)
+    placed, taken = [], []
     for group, start in wanted:
         device = group.devices[0][0]
-        xs = [value for terminal in ("plus", "minus") for value in centre.get(device.terminals[terminal], [])]
-        target = sum(xs) / len(xs) if xs else start
-        plates.append((target - group.width / 2, group))
-    plates.sort(key=lambda item: item[0])
-    placed, left = [], 0.0
-    for target, group in plates:
-        left = max(left, target)
-        placed.append((group, left))
-        left += group.width + 1.5
+        # a coupling capacitor sits over its latch node, a bootstrap
+        # capacitor between its two plates' nets
+        terminals = ("plus",) if device.name.endswith((".xl.xcs", ".xl.xcr")) else ("plus", "minus")
+        xs = [value for terminal in terminals for value in centre.get(device.terminals[terminal], [])]
+        target = max((sum(xs) / len(xs) if xs else start) - group.width / 2, 0.0)
+        places = [target] + [end + 1.5 for _, end in taken] + [begin - 1.5 - group.width for begin, _ in taken]
+        places = [x for x in places if x >= 0.0 and all(x + group.width + 1.5 <= begin or x >= end + 1.5 for begin, end in taken)]
+        x = snap(min(places, key=lambda x: abs(x - target)))
+        taken.append((x, x + group.width))
+        placed.append((group, x))
 
     top = max(rect.y1 for rect in fp.rects if rect.y0 >= y - 1e-6)
     top = max([top] + [group.box[3] + dy for group, dx, dy in fp.groups if group.box[1] + dy >= y - 1e-6])
@@ -1104,7 +1117,8 @@ def core(fp):
         for cluster in band:
             members = [name for name in names if name.split(".")[0] in cluster]
             domains, caps = domains_of(fp, members)
-            groups = {key: [mos_group(fp, name) for name in found] for key, found in domains.items()}
+            nodes = latch_nets(fp, caps)[0]
+            groups = {key: [mos_group(fp, name, nodes) for name in found] for key, found in domains.items()}
             clusters.append((cluster, groups, caps))
         bands.append(clusters)
     fp.realise([group for clusters in bands for _, groups, _ in clusters for row in groups.values() for group in row])
@@ -1129,7 +1143,9 @@ def core(fp):
         band_nets.append(found)
     spine = sorted({net for i, a in enumerate(band_nets) for b in band_nets[i + 1:] for net in a & b},
                    key=lambda net: (net not in fp.ports, net))
-    spine_x = {net: -2.0 - index * TRACK for index, net in enumerate(spine)}
+    # a free pitch between trunks, since the phases run side by side the
+    # whole height of the core
+    spine_x = {net: -2.0 - 2 * index * TRACK for index, net in enumerate(spine)}
 
     y, levels, tracks = 0.0, {}, defaultdict(list)
     for clusters in bands:
@@ -1145,12 +1161,41 @@ def core(fp):
         cap_nets = {rect.net for group, _ in plates for rect in pins_of(group)}
         spans = {net: (spine_x[net] - 0.5 if net in spine_x else min(a for a, _ in xs), max(b for _, b in xs))
                  for net, xs in reach.items()}
-        lower, count_low = left_edge([(net, *span) for net, span in spans.items() if net not in cap_nets])
-        upper, count_high = left_edge([(net, *span) for net, span in spans.items() if net in cap_nets])
-        base = row_top + 1.2
-        level = {net: base + 0.3 + index * TRACK for net, index in lower.items()}
-        level.update({net: base + 0.3 + (count_low + index) * TRACK for net, index in upper.items()})
-        channel_top = base + 0.3 + (count_low + count_high) * TRACK + 1.0
+        # Each latch's nodes run on two tracks of their own just over the
+        # latch, below the channel, since every micron of riser up to the
+        # channel takes from the kick. The coupling pair comes down to them.
+        local = {}
+        for _, _, caps in clusters:
+            found = sorted(latch_nets(fp, caps)[0])
+            if not found:
+                continue
+            own = [rect for rect in pins if rect.net in found]
+            own += [Rect("Metal3", rect.x0 - group.box[0] + gx, 0, rect.x1 - group.box[0] + gx, 0, rect.net)
+                     for group, gx in plates for rect in pins_of(group) if rect.net in found]
+            x0, x1 = min(rect.x0 for rect in own) - 0.5, max(rect.x1 for rect in own) + 0.5
+            below = max(rect.y1 for rect in fp.layer_rects("Metal3")
+                        if rect.x1 > x0 - 0.3 and rect.x0 < x1 + 0.3 and y - 1e-6 <= rect.y0 and rect.y1 <= row_top + 1e-6)
+            levels_here = [below + 0.7 + 2 * index * TRACK for index in range(len(found))]
+            if levels_here[-1] + 0.7 < row_top + 1.2:
+                local.update(zip(found, levels_here))
+        nodes = set()
+        for _, _, caps in clusters:
+            nodes |= latch_nets(fp, caps)[0]
+        nodes -= set(local)
+        classes = [{net for net in spans if net in nodes},
+                   {net for net in spans if net not in nodes and net not in cap_nets and net not in local},
+                   {net for net in spans if net not in nodes and net in cap_nets and net not in local}]
+        # A latch node's track keeps an empty track on either side, since
+        # what couples it to the other node or to the switch's gate takes
+        # from the kick.
+        base, level, count = row_top + 1.2, {}, 0
+        for members in classes:
+            found, used = left_edge([(net, *spans[net]) for net in members], gap=2.0 if members is classes[0] else 1.0)
+            step = 2 if members is classes[0] else 1
+            level.update({net: base + 0.3 + (count + step * index) * TRACK for net, index in found.items()})
+            count += step * used
+        channel_top = base + 0.3 + count * TRACK + 1.0
+        level.update(local)
 
         # The capacitors' risers come down only to the upper tracks, so they
         # go first and the risers from below pass them.
