@@ -8,7 +8,7 @@ import math
 import sys
 from collections import defaultdict
 
-from hamcap.artwork import Floorplan, LayoutError, Rect, common_centroid, pin, slots, snap, um
+from hamcap.artwork import WIDE_SPACE, Floorplan, LayoutError, Rect, common_centroid, pin, slots, snap, um
 from hamcap.schematic import SchematicError, read_cell, write_drawn
 
 # Vertical pitch of channel tracks, and the gaps that the well rules set.
@@ -826,9 +826,31 @@ def channel(fp, buses, first=()):
     risers = [item[2:] for item in risers]
     places = {}
     for _, _, net, level, shape, prefer in risers:
-        places.setdefault((net, level), []).extend(fp.join(net, [shape], level, prefer=prefer))
+        try:
+            found = fp.join(net, [shape], level, prefer=prefer)
+        except LayoutError:
+            found = widened(fp, net, shape, level)
+        places.setdefault((net, level), []).extend(found)
     for (net, level), xs in places.items():
         fp.track(net, level, min(xs) - 0.2, max(xs) + 0.2)
+
+
+def widened(fp, net, shape, level):
+    """A riser for a pin whose own width has no room left: the pin is
+    lengthened on its own metal, as far as the other nets allow, and the
+    riser takes the first place that the longer pin gives."""
+    for extra in (0.8, 1.6, 2.4, 3.2, 4.0):
+        stub = Rect("Metal3", snap(shape.x0 - extra), shape.y0, snap(shape.x1 + extra), shape.y1, net)
+        if any(stub.gap(other) < WIDE_SPACE + 1e-6 and other.net != net for other in fp.layer_rects("Metal3")
+               if other.x1 > stub.x0 - 1 and other.x0 < stub.x1 + 1 and other.y1 > stub.y0 - 1 and other.y0 < stub.y1 + 1):
+            continue
+        try:
+            x = fp.free_x(net, stub.x0, stub.x1, min(stub.y0, level - 0.2), max(stub.y1, level + 0.2))
+        except LayoutError:
+            continue
+        fp.wire(net, "Metal3", stub.x0, stub.y0, stub.x1, stub.y1)
+        return fp.join(net, [stub], level, prefer=x)
+    raise LayoutError(f"no room for a riser of {net} from ({shape.x0:.2f}, {shape.y0:.2f}) to y = {level:.2f}")
 
 
 def net_of(group, terminal):
@@ -1048,10 +1070,22 @@ def arrange(groups, nodes, kicks):
     kick = [key for key in groups if count(key, kicks) and not count(key, nodes)]
     high = [key for key in groups if count(key, nodes) and key[0] == "well"]
     low = sorted((key for key in groups if count(key, nodes) and key[0] != "well"), key=lambda key: -count(key, nodes))
-    order = plain + kick + high + low
     rows = {key: groups[key] for key in plain}
-    rows.update({key: facing(key, nodes | kicks, True) for key in kick + high})
+    rows.update({key: facing(key, nodes | kicks, True) for key in kick})
     rows.update({key: facing(key, nodes | kicks, False) for key in low})
+    # The high side's well is cut in two, the switch and the rest on the
+    # left of the kick drivers and the latch's own devices on their right,
+    # so that the kicks reach the coupling pair in a few microns.
+    ahead, latch = [], []
+    for key in high:
+        inside = [group for group in groups[key] if set(group.devices[0][0].nets) & (nodes | kicks)]
+        outside = [group for group in groups[key] if group not in inside]
+        if outside:
+            rows[key] = outside
+            ahead.append(key)
+        rows[key + ("latch",)] = sorted(inside, key=lambda group: group.width)[::-1]
+        latch.append(key + ("latch",))
+    order = plain + ahead + kick + latch + low
     return [(key, rows[key]) for key in order]
 
 
