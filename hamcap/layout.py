@@ -1198,20 +1198,26 @@ def core(fp):
         # Each latch's nodes run on two tracks of their own just over the
         # latch, below the channel, since every micron of riser up to the
         # channel takes from the kick. The coupling pair comes down to them.
+        # The kicks come down to tracks of their own beside them, each
+        # next to the node that it kicks: INB, its kick, IN's kick, IN.
         local = {}
         for _, _, caps in clusters:
-            found = sorted(latch_nets(fp, caps)[0])
-            if not found:
+            pairs = [(fp.device(name).terminals["plus"], fp.device(name).terminals["minus"])
+                     for name in sorted(caps) if name.endswith((".xl.xcr", ".xl.xcs"))]
+            if len(pairs) != 2:
                 continue
-            own = [rect for rect in pins if rect.net in found]
-            own += [Rect("Metal3", rect.x0 - group.box[0] + gx, 0, rect.x1 - group.box[0] + gx, 0, rect.net)
-                     for group, gx in plates for rect in pins_of(group) if rect.net in found]
-            x0, x1 = min(rect.x0 for rect in own) - 0.5, max(rect.x1 for rect in own) + 0.5
-            below = max(rect.y1 for rect in fp.layer_rects("Metal3")
-                        if rect.x1 > x0 - 0.3 and rect.x0 < x1 + 0.3 and y - 1e-6 <= rect.y0 and rect.y1 <= row_top + 1e-6)
-            levels_here = [below + 0.7 + 2 * index * TRACK for index in range(len(found))]
-            if levels_here[-1] + 0.7 < row_top + 1.2:
-                local.update(zip(found, levels_here))
+            (node_b, kick_b), (node, kick) = pairs
+            for found in ([node_b, kick_b, kick, node], [node_b, node]):
+                own = [rect for rect in pins if rect.net in found]
+                own += [Rect("Metal3", rect.x0 - group.box[0] + gx, 0, rect.x1 - group.box[0] + gx, 0, rect.net)
+                        for group, gx in plates for rect in pins_of(group) if rect.net in found]
+                x0, x1 = min(rect.x0 for rect in own) - 0.5, max(rect.x1 for rect in own) + 0.5
+                below = max(rect.y1 for rect in fp.layer_rects("Metal3")
+                            if rect.x1 > x0 - 0.3 and rect.x0 < x1 + 0.3 and y - 1e-6 <= rect.y0 and rect.y1 <= row_top + 1e-6)
+                levels_here = [below + 0.7 + 2 * index * TRACK for index in range(len(found))]
+                if levels_here[-1] + 0.7 < row_top + 1.2:
+                    local.update(zip(found, levels_here))
+                    break
         nodes = set()
         for _, _, caps in clusters:
             nodes |= latch_nets(fp, caps)[0]
