@@ -933,11 +933,19 @@ def domains_of(fp, names):
     """Devices by the well they stand in: ('sub', model) on the substrate,
     ('iso', isolbox) in an isolated p-well, ('well', net, model) in an n-well,
     and the capacitors apart."""
-    boxes = {}
+    boxes = defaultdict(list)
     for name in names:
         device = fp.device(name)
         if device.model == "isolbox":
-            boxes.setdefault(device.terminals["isosub"], name)
+            boxes[device.terminals["isosub"]].append(name)
+
+    def shared(a, b):
+        count = 0
+        for x, y in zip(a.split("."), b.split(".")):
+            if x != y:
+                break
+            count += 1
+        return count
     domains, caps = {}, []
     for name in names:
         device = fp.device(name)
@@ -950,7 +958,8 @@ def domains_of(fp, names):
             if bulk == "VSS":
                 key = ("sub", device.model)
             elif bulk in boxes:
-                key = ("iso", boxes[bulk])
+                # the isolbox of the nearest cell up the hierarchy
+                key = ("iso", max(boxes[bulk], key=lambda box: shared(box, name)))
             else:
                 raise LayoutError(f"{name}: no isolbox on its bulk {bulk} in its block")
             domains.setdefault(key, []).append(name)
@@ -981,8 +990,19 @@ def draw_domain(fp, key, groups, x, y):
     top = max((group.box[3] for group in groups), default=0.0)
     if key[0] == "iso":
         device = fp.device(key[1])
+        # Devices of 5 um length or more take a row of their own on the
+        # tie, the rest a row above them, as a leak of 40 um would
+        # otherwise set the width of the well alone.
+        long = [group for group in groups if group.devices[0][0].params["l"] >= 5e-6]
+        short = [group for group in groups if group not in long]
+        rows = [long, short] if long and short else [groups]
+        bottoms, level = [], 0.7 + 1.0 + PADS_BELOW
+        for row in rows:
+            bottoms.append(level)
+            level += max(group.box[3] for group in row) + PADS_BELOW + 0.6
+        width = max(row_width(row) for row in rows)
         need_x = TIE_ROOM + 0.7 + width + 1.2
-        need_y = 0.7 + 1.0 + PADS_BELOW + top + 1.2
+        need_y = level - PADS_BELOW - 0.6 + 1.2
         w, l = um(device.params["w"]), um(device.params["l"])
         # lying (l along x) or turned (w along x), whichever grows least
         options = []
@@ -995,9 +1015,11 @@ def draw_domain(fp, key, groups, x, y):
         placed = fp.place(fp.isolbox(key[1], turned=turned, size=size), x, y)
         ix, iy, ix1, iy1 = placed.inside
         tie = fp.place(fp.tie("ptap1", ix1 - ix - 1.4, 1.0, placed.isosub), ix + 0.7, iy + 0.7)
-        row = put_row(fp, groups, ix + 0.7 + TIE_ROOM, iy + 1.7 + PADS_BELOW)
+        placed_rows = []
+        for row, bottom in zip(rows, bottoms):
+            placed_rows += put_row(fp, row, ix + 0.7 + TIE_ROOM, iy + bottom)
         strip = pin(placed, placed.ring_net)
-        return placed.box, row, [tie, strip]
+        return placed.box, placed_rows, [tie, strip]
 
     bulk = "VSS" if key[0] == "sub" else key[1]
     margin = 0.62 if key[0] == "well" else 0.0
@@ -1094,7 +1116,7 @@ def draw_band(fp, clusters, y):
     plates laid out in x above where the channel will be, each near the
     devices on its nets. Returns the pins, the plates (group, x) and the
     row's top."""
-    x, pins, wanted = 0.0, [], []
+    x, pins, wanted, spans = 0.0, [], [], []
     for cluster, groups, caps in clusters:
         start = x
         nodes, kicks = latch_nets(fp, caps)
@@ -1103,7 +1125,7 @@ def draw_band(fp, clusters, y):
             pins += [rect for group in placed for rect in pins_of(group)]
             pins += [rect for shape in extra for rect in pins_of(shape)]
             x = box[2] + DOMAIN_GAP
-        fp.blocks[" ".join(cluster)] = (start, y, x - DOMAIN_GAP, y)
+        spans.append((" ".join(cluster), start, x - DOMAIN_GAP))
         for name in caps:
             device = fp.device(name)
             units = math.ceil(um(device.params["w"]) * um(device.params["l"]) / MIM_AREA)
@@ -1134,6 +1156,8 @@ def draw_band(fp, clusters, y):
 
     top = max(rect.y1 for rect in fp.rects if rect.y0 >= y - 1e-6)
     top = max([top] + [group.box[3] + dy for group, dx, dy in fp.groups if group.box[1] + dy >= y - 1e-6])
+    for name, x0, x1 in spans:
+        fp.blocks[name] = (x0, y, x1, top)
     return pins, placed, top
 
 
@@ -1301,6 +1325,9 @@ def main(argv=None):
     print(f"{args.cell}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {len(fp.netlist)} devices")
     for name, (x0, y0, x1, y1) in fp.blocks.items():
         print(f"  {name}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    for name, (w, l) in sorted(fp.enlarged.items()):
+        device = fp.device(name)
+        print(f"  {name} drawn w={w:g}u l={l:g}u for its devices, schematic w={um(device.params['w']):g}u l={um(device.params['l']):g}u")
 
 
 if __name__ == "__main__":
