@@ -17,7 +17,10 @@ def main(argv):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 900, 820, 0, 0, 0, db.DBox(), False)
+    # the image takes the cell's proportions, 900 pixels across
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, min(900, round(900 * box.height() / box.width()) + 60))
+    view.save_image_with_options(png, 900, height, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":

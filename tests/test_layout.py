@@ -248,3 +248,51 @@ def test_planted_fault_applies_to_a_copy(tmp_path, name):
     assert result.returncode == 0, result.stdout + result.stderr
     assert script.read_text() != (root / "hamcap" / "layout.py").read_text()
     compile(script.read_text(), str(script), "exec")
+
+
+# the whole core's generic placement
+
+def test_left_edge_shares_levels_only_between_apart_spans():
+    from hamcap.layout import left_edge
+    levels, count = left_edge([("a", 0, 10), ("b", 5, 20), ("c", 11.5, 30), ("d", 21, 25)])
+    assert count == 2
+    assert levels["a"] == levels["c"] and levels["b"] == levels["d"] and levels["a"] != levels["b"]
+
+
+ISOLATED_CASE = """* isolated case
+.subckt inner A G RAIL VSS
+XN A G RAIL RAIL sg13_hv_nmos w=2u l=0.6u
+XISO RAIL VSS VSS isolbox w=12u l=10u
+.ends inner
+
+.subckt cell A B G RAIL VSS
+X1 A G RAIL VSS inner
+X2 B G RAIL VSS inner
+XP A G B VSS sg13_hv_pmos w=2u l=0.5u
+.ends cell
+"""
+
+
+def test_each_nmos_goes_to_the_isolbox_of_its_own_cell(tmp_path):
+    from hamcap.layout import domains_of
+    ports, devices = read_cell("cell", cell_folder(tmp_path, ISOLATED_CASE))
+    fp = Floorplan("cell", ports, devices, build=tmp_path / "build")
+    domains, caps = domains_of(fp, list(fp.netlist))
+    assert domains[("iso", "x1.xiso")] == ["x1.xn"]
+    assert domains[("iso", "x2.xiso")] == ["x2.xn"]
+    assert domains[("well", "VSS", "sg13_hv_pmos")] == ["xp"]
+    assert caps == []
+
+
+def test_an_isolbox_drawn_larger_is_recorded_and_checked(tmp_path):
+    ports, devices = read_cell("cell", cell_folder(tmp_path, ISOLATED_CASE))
+    fp = Floorplan("cell", ports, devices, build=tmp_path / "build")
+    with pytest.raises(LayoutError, match="smaller than the schematic"):
+        fp.isolbox("x1.xiso", size=(10.0, 10.0))
+    box = fp.isolbox("x1.xiso", size=(20.0, 10.0))
+    assert fp.enlarged == {"x1.xiso": (20.0, 10.0)}
+    fp.place(box, 0, 0)
+    problems = fp.check_schematic()
+    assert not any(problem.startswith("x1.xiso: drawn") for problem in problems)
+    fp.enlarged.clear()
+    assert any(problem.startswith("x1.xiso: drawn") for problem in fp.check_schematic())
