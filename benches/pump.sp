@@ -1,9 +1,12 @@
 * Hamcap pump: whole circuit from an estimated settled state
 
-* The run starts from initial conditions that the ideal pump gives, with the
-* supplies ramping up, and lasts until both rails have settled. The rise from
-* zero is benches/rise.sp. At load 0 the run also writes every node and the
-* expanded netlist for the stress figure over all transistors of the core.
+* The run starts from an operating point with the supplies up and EN low,
+* in which the outputs, the flying capacitors, the auxiliary rails and the
+* drivers' floating supplies are held at levels that the ideal pump gives.
+* Every latch and switch gate then starts in a state that agrees with those
+* levels. The run lasts until both rails have settled. The ramp from zero is
+* benches/rise.sp. At load 0 the run also writes every node and the expanded
+* netlist for the stress figure over all transistors of the core.
 
 .param vdd=1.0 vdd_logic=1.2 load=1
 
@@ -11,6 +14,15 @@
 * miss clock edges, and a truncation tolerance of 20 stops the solver on an
 * isolated-well diode, so the decks run gear at its default tolerance.
 .option method=gear
+
+* With the default sparse solver the bandgap's npn stopped the run at
+* 0.13 to 3.1 us at several corners and samples, and at the first transfer
+* the current through the VGL clamp's ammeter failed to converge at an
+* absolute tolerance of 1 pA. KLU at 0.1 nA ran through both.
+* At -40 C the shifters' and latches' inner nodes have no DC path to speak
+* of, and the operating point failed on a singular matrix; 1 Tohm from every
+* node to ground lets it converge and draws at most a few pA.
+.option klu abstol=1e-10 rshunt=1e12
 
 * starting levels, ideal pump at 5 MHz refresh with 180 pF flying capacitors
 * and the budgeted switch resistances: 2.9 kohm seen from VGH, 3.5 kohm from VGL
@@ -30,10 +42,10 @@ Vtmax tmax 0 {tmax}
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/hamcap.sp
 
-* supplies ramp up in 50 ns, each through its source resistance
-Vvin vin_source 0 pwl(0 0 50n {vdd})
+* supplies, each through its source resistance
+Vvin vin_source 0 {vdd}
 Rvin vin_source vin 0.2
-Vvdd vdd_source 0 pwl(0 0 50n {vdd_logic})
+Vvdd vdd_source 0 {vdd_logic}
 Rvdd vdd_source vdd 0.5
 
 * 10 MHz clock through 50 ohm with 1 ns edges, enable at 100 ns
@@ -44,11 +56,24 @@ Ren en_source en 1k
 Vtest test_source 0 0
 Rtest test_source test 1k
 
-* The estimated settled state is put on the capacitors themselves, because
-* an .ic on a node leaves the capacitor model's inner node at zero.
 X1 vin vdd 0 clk en test vgh vgl vgh_sense vgl_sense hamcap
-+ ic_gh={vgh_start} ic_gl={vgl_start} ic_fly={vdd}
-+ ic_ndd={vndd_start} ic_neg={vneg_start} ic_g9=-3.2
+
+* levels held in the operating point
+* The flying capacitors are held as in a charge phase. Each floating supply
+* sits at its rail below the well's level in that phase (VIN for S1, S2 and
+* S6, ground for the others). The wells are held too, because a selector
+* cannot pull a well whose terminals are both within a threshold of it, and
+* left free the operating point put S9's well 0.3 V below ground.
+.ic v(vgh)={vgh_start} v(vgl)={vgl_start}
+.ic v(x1.a1)={vdd} v(x1.b1)=0 v(x1.a2)={vdd} v(x1.b2)=0
+.ic v(x1.vbst)={vbst_start} v(x1.vndd)={vndd_start} v(x1.vneg)={vneg_start}
+.ic v(x1.vg9)=-3.2
+.ic v(x1.xcore.xs1.f)={vndd_start} v(x1.xcore.xs2.f)={vndd_start}
+.ic v(x1.xcore.xs3.f)={vneg_start} v(x1.xcore.xs4.f)={vneg_start}
+.ic v(x1.xcore.xs6.f)={vdd - 3.2} v(x1.xcore.xs9.f)=-3.2
+.ic v(x1.xcore.well_1)={vdd} v(x1.xcore.well_2)={vdd} v(x1.xcore.well_6)={vdd}
+.ic v(x1.xcore.well_3)=0 v(x1.xcore.well_4)=0 v(x1.xcore.well_9)=0
+.ic v(x1.xcore.well_7)={vgh_start}
 
 * the core's own connections to the rails, through ammeters
 Vcore_gh vgh vgh_sense 0
@@ -88,7 +113,7 @@ end
 let stop = @vstop[dc]
 let start = stop - 0.81u
 let largest = @vtmax[dc]
-tran 0.2n $&stop $&start $&largest uic
+tran 0.2n $&stop $&start $&largest
 rusage totaltime
 
 let stress_run = v(stress_node)

@@ -10,6 +10,10 @@
 * miss clock edges, and a truncation tolerance of 20 stops the solver on an
 * isolated-well diode, so the decks run gear at its default tolerance.
 .option method=gear
+
+* solver as in benches/pump.sp
+.option klu abstol=1e-10
+
 .param stop_time=7u tmax=1n
 Vstop stop_time 0 {stop_time}
 Vtmax tmax 0 {tmax}

@@ -372,6 +372,86 @@ Whole pump on the revised drive
    isolated-well diode, so the pump has not yet been seen with a working
    VG9.
 
+Start of the pump deck
+   The pump deck used to start with ``uic`` from capacitor initial
+   conditions (VGH, VGL, flying capacitors, VNDD, VNEG, VG9) and every other
+   node at zero, with the supplies ramping in 50 ns. At ss_hot, ff_hot and
+   the no-load runs that stopped within 40 ps: VG9 sat at -3.2 V while S9's
+   bootstrap capacitor was empty, so S9's refresh pulled the capacitor and
+   the well below ground. Putting the floating supplies at their rails by
+   ``.ic`` moved the stop on, and showed the deeper fault. With every gate
+   and latch at zero, S7 and S9 stood closed at t = 0, and VGH fell from
+   2.27 to 1.46 V and VGL from -1.55 to -0.64 V in the first 25 ns (ss_hot,
+   scratch run).
+
+   The deck now starts from an operating point: supplies at their levels,
+   EN low, and the outputs, flying capacitors, VBST, VNDD, VNEG, VG9, the
+   six floating supplies and the switch wells held at the levels of a charge
+   phase by ``.ic`` (no ``uic``). Every latch and gate then agrees with those
+   levels (all nine switches open, gate on well, in the operating point at
+   tt). Left free, S9's well sat 0.3 V below ground in the operating point,
+   because the selector cannot pull a well whose terminals are both within a
+   threshold of it, and the late tie then stopped the solver when it pulled
+   the well up; the wells are held too. VREF is not held: held at 1.04 V the
+   Brokaw loop sat at its rail and the first step failed. At -40 C the
+   operating point failed on a singular matrix (the shifters' inner nodes)
+   until 1 Tohm from every node to ground was added (``rshunt``).
+
+   With these the pump starts cleanly. At tt, VIN 0.95 V (0.8 us run) the
+   first step-up comes at 0.28 us, S1 to S9 open and close in order, and
+   VGH, started at 2.27 V and drooping to 1.98 V before the first
+   transfer, climbs back to a 2.31 V peak at 0.71 us with VGL near -1.4 to
+   -1.5 V. 0.8 us runs at tt and ss_cold ran through; ss_hot and ff_hot
+   stopped on the bandgap's npn at 0.33 and 0.23 us.
+
+The bandgap's npn and the solver
+   Every remaining stop names the bandgap's npn ("timestep too small ...
+   xqa1"). The npn is not in a strange state there: at the stop of the rise
+   run at tt (0.228 us) VBST is 1.2 V and VREF 0.39 V, in start-up, and in
+   the pump the bandgap sits at its working point. At the failed step the
+   Newton iterate inside the device has run away to Vbe = 12 V and
+   Vbc = -10 kV (``show`` of the instance after the stop). VBIC limits its
+   junction voltages but not the voltages across its internal resistors,
+   which carry the quasi-saturation model. With self-heating off (rth = 0)
+   the thermal node plays no part.
+
+   Attempts, each on a case that stopped:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - reltol 5e-4
+        - mismatch sample 3 ran past its stop (0.17 us); the same at tt,
+          VIN 0.95 V stopped at the first time point
+      * - abstol 0.1 nA, vntol 10 uV or reltol 1e-4 alone
+        - each ran past a 0.32 us stop at tt, VIN 0.95 V; abstol 0.1 nA then
+          stopped at 0.13 us at ss_hot
+      * - KLU in place of the default sparse solver
+        - ran past that 0.13 us stop; rise at tt then stopped at 0.43 us
+      * - KLU and abstol 0.1 nA (kept in both decks)
+        - pump at tt and ss_cold ran 0.8 us; a full tt run stopped at 1.52 us,
+          ss_hot at 0.33 us, ff_hot at 0.23 us, rise at tt at 0.228 us
+      * - abstol 1 nA, itl4 40 or 100, pivrel 1e-2, gmin 1e-10 or 1e-9
+        - no change, or an earlier stop
+      * - the five-terminal npn with its thermal node on VSS
+        - same stop (0.228 us, rise)
+      * - the large npn listed before the small ones
+        - ss_hot and ff_hot ran through 0.8 and 0.5 us, but the rise stopped
+          at the same 0.228 us on the first large npn; with gmin 1e-9 added
+          the rise ran through 1.5 us, while gmin 1e-9 with the usual order
+          stopped ss_hot at 0.13 us and ff_hot at 0.18 us
+
+   The stop moves with anything that changes the solver's path (the saved
+   step sequence, the order of the instances, tolerances), so it is a
+   numerical breakdown in the device and not a circuit fault that a setting
+   hides. A known report against the kit, "Transient simulation converges on
+   one computer but not on another" (IHP Open PDK issue tracker), shows the
+   same stop with the npn after self-heating was turned off. The decks keep
+   KLU, abstol 0.1 nA and the operating-point start; the pump and rise rows
+   stay pending with the stop times.
+
 CPU time
    One microsecond of the whole pump costs about 94 s of one core with trap
    (run 1) and 184 s with gear at its default tolerance (run 4: 2.4 us in
