@@ -58,12 +58,17 @@ schematic or from the extracted layout.
 | S6 closed Vgs in step-up | `make block-float_s6`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.881 / -2.874 / -2.768 / -2.873 V | -3.1 V aimed at | pending s6_step_up_drive |
 | S6, S9 closing delay | `make block-float_s6`, `block-float_s9`, every corner | schematic | 1.4 to 2.1 ns, 1.1 to 1.4 ns | | |
 | Largest terminal pair, S6 and S9 drivers | same | schematic | 3.293 V | at most 3.3 V | |
+| S1 on-resistance through the whole drawn core, tt / ss_cold / ss_hot / ff_hot | `signoff run signoff/core.toml` | extracted | 22.5 / 25.1 / 32.5 / 20.4 ohm | at most 50 ohm | s1_ron, met |
 | S8 / S7 / S5 / S2 / S3 on-resistance through the drawn trial, worst corner | `signoff run signoff/core.toml` | extracted | 37.3 / 31.1 / 32.4 / 26.9 / 28.9 ohm (ss_hot) | at most 50 ohm | s8_ron, s7_ron, s5_ron, s2_ron, s3_ron, met |
 | Non-overlap gap at the phase generator | `make block-phase_gen`, corners and crossings | schematic | 2.90 to 5.37 ns | 2 to 6 ns | |
 | Sequencer | `make test` (Icarus, RTL and gates) | logic | 0 failures | 0 | sequencer_bench, sequencer_reset, met |
 
-The drawn trial (doc/core_trial.png) is 34455 um2 and holds one of each
-structure of the core; the whole core is not drawn yet.
+The whole core of cells/core.sp is drawn (doc/core.png), 922 by 414 um
+(382159 um2), DRC clean and matched in LVS. That is about five times the
+plan's 0.08 mm2, because its capacitor rows are two-thirds empty and every
+band has its own wiring channel (pending core_area). The pump and rise rows
+still run on the schematic. The drawn trial (doc/core_trial.png, 34455 um2)
+keeps one of each structure with its own rows and the planted layout fault.
 
 ## Commands
 
@@ -76,8 +81,8 @@ The project needs the `signoff` command on the PATH. It is the project's
 sign-off: `make signoff` runs `signoff run signoff/hamcap.toml`, and only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list `signoff/pending`, which CI
-prints. signoff/core.toml signs off the drawn core trial (DRC, LVS,
-extraction and its on-resistance rows). Besides `signoff`, the tools are
+prints. signoff/core.toml signs off the drawn core and the trial (DRC, LVS,
+extraction and their on-resistance rows). Besides `signoff`, the tools are
 ngspice 45, Yosys, Icarus Verilog, KLayout's Python with the kit's PCells
 (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` installs
 the Python packages of `requirements.txt` (gdstk for the layout script).
@@ -91,7 +96,8 @@ Longer runs stay outside CI and are recorded in the design notes:
     make run-all_off CORNER=tt                   # TEST from power-up and from a running pump
     make block-float_s3 CORNER=ss_cold           # one block bench at one corner
     make block-gate_rail CORNER=ff_hot VDD=0.95 VDD_LOGIC=1.08
-    make layout layout-plot                      # the drawn trial and doc/core_trial.png
+    make layout layout-plot                      # the drawn core and trial, doc/core.png
+    make core-extracted                          # build/extracted/core.spice, same ports as cells/core.sp
     make sizing                                  # gm/ID and Ron tables
 
 Corners for block runs are tt, ss_cold, ss_hot, ff_hot and the passive
