@@ -522,6 +522,57 @@ Drawn core trial
    unless a bench puts them back.
 
 
+Whole drawn core
+   hamcap/layout.py draws cells/core.sp whole (484 devices) from its
+   netlist. Devices are grouped by the well they stand in (substrate, each
+   isolated p-well, each n-well), and each group is drawn as one row with its
+   tie along the bottom. The blocks sit in five bands: S8, S7 and S1 on a1;
+   S2 and S6; S3 and S4; S5, S9 and the clamp; and the shifters into VNDD,
+   VNEG and VG9, whose 30 um pmos fingers would otherwise lengthen every
+   riser. Each band has one channel of Metal3 tracks with Metal4 risers above
+   its devices and its capacitors above the channel, and nets shared between
+   bands run on a column of Metal4 wires left of the bands.
+   ``signoff run signoff/core.toml`` is DRC clean, matched in LVS and
+   extracted with capacitance; S1 closed from CHG through the extracted core
+   measured 22.54 / 25.06 / 32.49 / 20.38 ohm at tt / ss_cold / ss_hot /
+   ff_hot (row s1_ron). The core is 922 by 414 um (382159 um2); MOS devices
+   cover 13456 um2 and MIM plates 57935 um2 of it. Flatter capacitor plates
+   and other band splits gave 360k to 469k um2 and were not kept.
+
+   The first DRC found 12 hits of LU.a (p+ more than 20 um from its tie) at
+   the 30 um single-finger pmos of the shifters, whose wells had a tie along
+   the bottom only. A well whose row rises more than 18 um above its tie now
+   gets a second tie along its top.
+
+   Folding the single 3027 um row into bands first failed LVS (252 nets in
+   the layout against 217). The stub from each band's track to the left
+   column ended at the column, and the track started at its first riser, so
+   every shared net was split into one piece per band. The stub now runs on
+   to the net's last pin in the band.
+
+   S1 did not close on the extracted core (Vgs 0 V at tt) although it closed
+   on the schematic. Its latch nodes carried 168 fF (IN) and 143 fF (INB) of
+   wiring against the 90 fF coupling capacitors, and the kicks 90 to 120 fF.
+   Facing the latch devices across the two wells, placing the coupling pair
+   over the latch and putting the latch nodes on tracks of their own just
+   over it brought IN to 28.5 fF and INB to 22.5 fF, but the latch still
+   returned. Slow kicks decided it: with 54 fF on kick_b it fell over 1.2 ns
+   and led kick by about 1 ns, and the latch recovered between them. With
+   the kick drivers moved between the switch's well and the latch, kick
+   carries 23 fF and kick_b 26 fF, and S1 closes. The bench lets LATE come
+   back 5 ns after CHG, as in the pump; without it the closing gate charge
+   lifted the floating well and F together by 0.3 V and S1 closed on
+   -1.73 V (39.4 ohm, schematic, tt) against -2.16 V (22.53 ohm).
+
+   The generator draws an isolated well larger than its cell where its
+   devices do not fit, and records and prints it. float_driver_hv's XISL
+   (10 by 8 um) cannot hold the latch's 0.3 by 40 um leak and is drawn
+   10.8 by 49.2 um; switch_float_iso's XIT (14 by 10 um) cannot hold its two
+   20 um ties and is drawn 17.3 by 14.8 um. The others grow by the one-row
+   placement and margins (float_driver XISO 53.1 by 16.3 against 46 by 16,
+   the shifters' XISO 27 by 10.3 against 12 by 10). The extraction carries
+   no isolated wells, so these sizes change no simulated figure.
+
 First cut
 ---------
 
