@@ -443,6 +443,28 @@ The bandgap's npn and the solver
           the rise ran through 1.5 us, while gmin 1e-9 with the usual order
           stopped ss_hot at 0.13 us and ff_hot at 0.18 us
 
+   The longest held-start runs so far, schematic, full load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Result
+      * - ``make run-pump CORNER=ss_cold``, 3.2 us
+        - ran through; means over the last two 0.4 us windows VGH 2.171
+          then 2.162 V and VGL -1.007 then -0.988 V, still moving (the
+          measurement refuses it); 1.28 mA from VIN and 1.19 mA from VDD
+      * - tt, VIN 0.95 V, 2 us, large npn listed first and gmin 1e-9
+          (scratch, only the solver's path differs)
+        - VGH 2.2544, 2.2576, 2.2591, 2.2597 V and VGL -1.305, -1.293,
+          -1.285, -1.279 V over 200 ns windows from 1.2 us; 1.71 mA from VIN
+          and 1.88 mA from VDD, so about 15 % efficiency
+
+   VGL is well short of -1.5 V at both, and the auxiliary rails draw more
+   from VDD than the outputs deliver. The same deck at tt, nominal supplies,
+   stopped at 1.52 us, with the 0.5 ns step at 0.58 us, and at VIN 0.95 V
+   in its usual order at 0.12 us.
+
    The stop moves with anything that changes the solver's path (the saved
    step sequence, the order of the instances, tolerances), so it is a
    numerical breakdown in the device and not a circuit fault that a setting
