@@ -8,7 +8,7 @@
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
 * 0.4 uA from W; the capacitor to W carries MID through the well edges
-XMB mid F W W sg13_hv_pmos w=0.3u l=20u
+XMB mid F W W sg13_hv_pmos w=0.3u l=60u
 * 4 um diode, so that MID stays near a threshold above F when an opening
 * dumps IN into it; at 1 um the inverter below saw 1.3 V on its nmos
 * (ss_hot)

@@ -27,8 +27,8 @@ XD2N2 plate_2 drive_2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
 XD2P2 plate_2 drive_2 VBST VBST sg13_hv_pmos w=12u l=0.45u ng=2
 
 * first stage, down to mid at about -VBST
-XC1 plate_1 fly_1 cap_cmim w=115.5u l=115.5u
-XC2 plate_2 fly_2 cap_cmim w=115.5u l=115.5u
+XC1 plate_1 fly_1 cap_cmim w=141.4u l=141.4u
+XC2 plate_2 fly_2 cap_cmim w=141.4u l=141.4u
 XA1 fly_1 fly_2 VSS VSS sg13_hv_pmos w=20u l=0.45u ng=4
 XA2 fly_2 fly_1 VSS VSS sg13_hv_pmos w=20u l=0.45u ng=4
 XA3 fly_1 fly_2 mid mid sg13_hv_nmos w=16u l=0.45u ng=4
@@ -69,10 +69,10 @@ XCK2 fly_2 gate_2 cap_cmim w=11.5u l=11.5u
 * start-up: while VG9 is still shallow the latch cannot open an input
 * switch below its own second-stage node, so each gate is also pulled to
 * that node whenever the other node is high
-XK1 clamp_1 fly_4 fly_3 VG9 sg13_hv_nmos w=2u l=0.6u
-XK2 clamp_2 fly_3 fly_4 VG9 sg13_hv_nmos w=2u l=0.6u
-XKC1 gate_1 mid clamp_1 VG9 sg13_hv_nmos w=2u l=0.6u
-XKC2 gate_2 mid clamp_2 VG9 sg13_hv_nmos w=2u l=0.6u
+XK1 clamp_1 fly_4 fly_3 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
+XK2 clamp_2 fly_3 fly_4 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
+XKC1 gate_1 mid clamp_1 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
+XKC2 gate_2 mid clamp_2 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
 
 * second-stage plate drivers, delayed, between VSS and the regulated drive
 XDL1N delay_1 shift_b VSS VSS sg13_hv_nmos w=0.5u l=1u
@@ -83,18 +83,18 @@ XDL3N delay_3 delay_1 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XDL3P delay_3 delay_1 VBST VBST sg13_hv_pmos w=2u l=0.45u
 XDL4N delay_4 delay_2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 XDL4P delay_4 delay_2 VBST VBST sg13_hv_pmos w=2u l=0.45u
-XDL5N delay_5 delay_3 VSS VSS sg13_hv_nmos w=6u l=0.45u
-XDL5P delay_5 delay_3 VBST VBST sg13_hv_pmos w=12u l=0.45u ng=2
-XDL6N delay_6 delay_4 VSS VSS sg13_hv_nmos w=6u l=0.45u
-XDL6P delay_6 delay_4 VBST VBST sg13_hv_pmos w=12u l=0.45u ng=2
-XQ1N plate_3 delay_5 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XQ1P plate_3 delay_5 drive drive sg13_hv_pmos w=80u l=0.45u ng=16
-XQ2N plate_4 delay_6 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XQ2P plate_4 delay_6 drive drive sg13_hv_pmos w=80u l=0.45u ng=16
+XDL5N delay_5 delay_3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
+XDL5P delay_5 delay_3 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
+XDL6N delay_6 delay_4 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
+XDL6P delay_6 delay_4 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
+XQ1N plate_3 delay_5 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
+XQ1P plate_3 delay_5 drive drive sg13_hv_pmos w=80u l=0.5u ng=16
+XQ2N plate_4 delay_6 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
+XQ2P plate_4 delay_6 drive drive sg13_hv_pmos w=80u l=0.5u ng=16
 
 * second stage, from mid down to VG9
-XC3 plate_3 fly_3 cap_cmim w=81.6u l=81.6u
-XC4 plate_4 fly_4 cap_cmim w=81.6u l=81.6u
+XC3 plate_3 fly_3 cap_cmim w=141.4u l=141.4u
+XC4 plate_4 fly_4 cap_cmim w=141.4u l=141.4u
 XB1 mid gate_1 fly_3 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
 XB2 mid gate_2 fly_4 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
 XB3 fly_3 fly_4 VG9 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
@@ -114,6 +114,35 @@ XWF2 fly_2 VSS cparasitic c=20f
 XWF3 fly_3 VSS cparasitic c=20f
 XWF4 fly_4 VSS cparasitic c=20f
 
+* doubler from VDD for the second-stage drive
+* VBST sags by about a volt per milliampere, and at ss_cold it fell below
+* what the second stage needs once both stages drew from it. The switches
+* see one VDD between any two terminals, so they are thin-oxide devices,
+* the nmos in a p-well on VDD. HV switches had too little overdrive at
+* ss_cold and the doubler collapsed to 1.3 V under the plate load.
+XEIN dbl_in PC VSS VSS sg13_lv_nmos w=1u l=0.13u
+XEIP dbl_in PC VDD VDD sg13_lv_pmos w=2u l=0.13u
+XE1N1 dbl_drive_1 PC VSS VSS sg13_lv_nmos w=2u l=0.13u
+XE1P1 dbl_drive_1 PC VDD VDD sg13_lv_pmos w=4u l=0.13u
+XE1N2 dbl_plate_1 dbl_drive_1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XE1P2 dbl_plate_1 dbl_drive_1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XE2N1 dbl_drive_2 dbl_in VSS VSS sg13_lv_nmos w=2u l=0.13u
+XE2P1 dbl_drive_2 dbl_in VDD VDD sg13_lv_pmos w=4u l=0.13u
+XE2N2 dbl_plate_2 dbl_drive_2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XE2P2 dbl_plate_2 dbl_drive_2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XEC1 dbl_fly_1 dbl_plate_1 cap_cmim w=182.6u l=182.6u
+XEC2 dbl_fly_2 dbl_plate_2 cap_cmim w=182.6u l=182.6u
+XEN1 dbl_fly_1 dbl_fly_2 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
+XEN2 dbl_fly_2 dbl_fly_1 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
+XEISO VDD VDD VSS isolbox w=20u l=10u
+XEP1 boost dbl_fly_2 dbl_fly_1 boost sg13_lv_pmos w=80u l=0.13u ng=16
+XEP2 boost dbl_fly_1 dbl_fly_2 boost sg13_lv_pmos w=80u l=0.13u ng=16
+XEH boost VSS cap_cmim w=81.6u l=81.6u
+XWE1 dbl_plate_1 VSS cparasitic c=0.3p
+XWE2 dbl_plate_2 VSS cparasitic c=0.3p
+XWE3 dbl_fly_1 VSS cparasitic c=30f
+XWE4 dbl_fly_2 VSS cparasitic c=30f
+
 * drive of the second-stage plates
 * A low-gain LDO holds drive + VBST at a fixed sum against VREF. Mid sits
 * about one VBST below ground, so the second stage then swings to a fixed
@@ -126,8 +155,8 @@ XRS3 sum_tap VSS VSS rhigh w=1u l=484u
 XD1 VBST sum_tap ldo_s VSS sg13_hv_nmos w=4u l=2u
 XD2 ldo_o VREF ldo_s VSS sg13_hv_nmos w=4u l=2u
 XDT ldo_s VSS VSS rhigh w=1u l=92u
-XDR VBST ldo_o VSS rhigh w=1u l=1100u
-XPR drive ldo_o VBST VBST sg13_hv_pmos w=40u l=0.45u ng=8
+XDR boost ldo_o VSS rhigh w=1u l=1100u
+XPR drive ldo_o boost boost sg13_hv_pmos w=40u l=0.5u ng=8
 XCR drive VSS cap_cmim w=81.6u l=81.6u
 XRBL drive VSS VSS rhigh w=1u l=220u
 

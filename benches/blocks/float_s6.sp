@@ -151,11 +151,14 @@ let s6_open_inv_ns = (t_open_inv-t_inv_fall)*1e9
 * every switch open while the phases are held low from power-up
 meas tran s6_idle_gate_v max gw from=300n to=400n
 
-* charge per pattern (two closings) from the cell's own VBST and VG9
+* charge per pattern (two closings) from the cell's own VBST and VG9, and
+* from VG9 into the refresh shifter per pattern
 meas tran q_bst integ i(Vbstc) from=1000n to=1200n
 meas tran q_g9 integ i(Vg9c) from=1000n to=1200n
 let s6_vbst_closing_pc = -q_bst*0.5e12
 let s6_vg9_closing_pc = q_g9*0.5e12
+meas tran q_g9_shift integ i(Vg9) from=1000n to=1200n
+let s6_vg9_shift_pc = q_g9_shift*1e12
 
 * largest voltage between two terminals of every device
 define mx(a, b) (a + b + abs(a - b)) / 2
@@ -239,6 +242,6 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), v(vg9), v
 print s6_vgs_up_v s6_vgs_inv_v s6_gate_up_v s6_gate_inv_v s6_droop_up_v s6_droop_inv_v s6_vb_end_v
 print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_open_gate_v s6_idle_gate_v
 print s6_close_up_ns s6_close_inv_ns s6_open_up_ns s6_open_inv_ns
-print s6_vbst_closing_pc s6_vg9_closing_pc stress_s6_v stress_shift_v
+print s6_vbst_closing_pc s6_vg9_closing_pc s6_vg9_shift_pc stress_s6_v stress_shift_v
 .endc
 .end

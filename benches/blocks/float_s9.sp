@@ -116,11 +116,14 @@ let s9_open_ns = (t_open-t_inv_fall)*1e9
 * every switch open while the phases are held low from power-up
 meas tran s9_idle_gate_v max gw from=300n to=400n
 
-* charge per closing from the cell's own VBST and VG9
+* charge per closing from the cell's own VBST and VG9, and from VG9 into
+* the refresh shifter
 meas tran q_bst integ i(Vbstc) from=1000n to=1200n
 meas tran q_g9 integ i(Vg9c) from=1000n to=1200n
 let s9_vbst_closing_pc = -q_bst*1e12
 let s9_vg9_closing_pc = q_g9*1e12
+meas tran q_g9_shift integ i(Vg9) from=1000n to=1200n
+let s9_vg9_shift_pc = q_g9_shift*1e12
 
 * largest voltage between two terminals of every device
 define mx(a, b) (a + b + abs(a - b)) / 2
@@ -200,6 +203,6 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9b), v(xjg9.x), v(vg9), v
 print s9_gate_max_v s9_gate_min_v s9_gate_end_v s9_vgs_inv_v s9_vgl_v s9_droop_v s9_vb_end_v
 print s9_well_tie_v s9_well_tie_inv_v s9_well_below_v s9_open_gate_v s9_idle_gate_v
 print s9_close_ns s9_open_ns
-print s9_vbst_closing_pc s9_vg9_closing_pc stress_s9_v stress_shift_v
+print s9_vbst_closing_pc s9_vg9_closing_pc s9_vg9_shift_pc stress_s9_v stress_shift_v
 .endc
 .end
