@@ -1,9 +1,10 @@
 * VG9 rail: regulated level, ripple, start-up, load step, power and stress
 
 .param vdd=1.0 vdd_logic=1.2
-* The sign-off options loosen trtol to 20, at which the bandgap's npn stall
-* the step in some mismatch samples; this deck keeps the default.
-.option method=gear trtol=7
+* trap with a fine charge tolerance, as in the floating-driver benches. With
+* gear the solver stopped on mid's isolated-well diode in a quiet stretch
+* at ss_cold (1.73 us) and ff_hot (1.43 us).
+.option method=trap chgtol=1e-15 trtol=7
 
 * supplies ramp from zero in 50 ns; the phase generator has a VDD source of
 * its own, and VG9 draws VDD through a sense source
@@ -20,11 +21,19 @@ Vclk clk_source 0 pulse(0 {vdd_logic} 20n 1n 1n 49n 100n)
 Rclk clk_source clk 50
 XPHASE clk pc pcl pt ptl logic vss phase_gen
 
-* the real VBST rail with 120 uA of its other loads as a kit resistor, and the
-* real bandgap
+* the real VBST rail with 120 uA of its other loads as a kit resistor
 XBOOST pc vin vdd vbst vss boost_rail
 XRBST vbst vss vss rppd w=0.5u l=32u
-XBANDGAP vbst vref vss bandgap
+
+* VREF from a source through a kit resistor into 1 pF, ramped over 1 us
+* like the bandgap's start. The bandgap is not in this bench: its npn
+* stopped the solver within a few nanoseconds of a clock edge at tt,
+* ss_cold, ss_hot and ff_hot, on the pumped VBST and on a clean one. The
+* 1.040 V is the bandgap's level on its own bench within 6 mV at every
+* corner, and its mismatch is not in the samples.
+Vref vref_source 0 pwl(0 0 50n 0 1.05u 1.04)
+XRREF vref_source vref 0 rppd w=1u l=2u
+XCREF vref vss cap_cmim w=25.8u l=25.8u
 
 * VG9 draws VBST and VDD through sense sources
 Vsense_bst vbst vbst_in 0
@@ -34,9 +43,11 @@ XDUT pc pt vdd_in vbst_in vref vg9 vss gate_rail
 * the load hangs on vg9_load, so that its current is measured
 Vload vg9_load vg9 0
 
-* load emulator, about 70 uA in pulses
-* Every 100 ns a bench source opens an isolated nmos for 5 ns, which
-* empties a 1.9 pF kit capacitor from near ground into VG9 (about 6 pC).
+* load emulator, about 61 uA in pulses
+* S6 and S9 take 12.1 pC from VG9 in every 200 ns at tt (float_s6 and
+* float_s9 benches: two S6 closings of 4.60 pC and one S9 closing of
+* 2.94 pC), so every 100 ns a bench source opens an isolated nmos for
+* 5 ns, which empties a 1.6 pF kit capacitor from near ground into VG9.
 * A kit resistor brings the capacitor back to ground between pulses and
 * leaks into VG9 while the nmos is on; 3 uA flow DC. The gate source stays
 * within 3.3 V of the sink at every level of VG9.
@@ -44,7 +55,7 @@ XKISO vg9_load vss vss isolbox w=20u l=10u
 Vkick kick_source 0 pulse(-3.2 -1.3 100n 1n 1n 5n 100n)
 Rkick kick_source kick 50
 XKN sink kick vg9_load vg9_load sg13_hv_nmos w=40u l=0.6u ng=8
-XKL sink vss cap_cmim w=36u l=36u
+XKL sink vss cap_cmim w=32.8u l=32.8u
 XKS sink vss vss rppd w=1u l=50u
 XRDC vg9_load vss vss rhigh w=0.5u l=390u
 
@@ -66,10 +77,9 @@ meas tran bottom min v(vg9) from=6.2u to=7u
 let target = level + 0.05
 meas tran start when v(vg9)=$&target fall=1
 meas tran vref_level avg v(vref) from=6.2u to=7u
-let vref_target = 0.99 * vref_level
-meas tran vref_start when v(vref)=$&vref_target cross=last
 meas tran vbst_level avg v(vbst) from=6.2u to=7u
 meas tran drive_level avg v(xdut.drive) from=6.2u to=7u
+meas tran boost_level avg v(xdut.boost) from=6.2u to=7u
 
 * what the load capacitor keeps at the end of a pulse, from VG9
 meas tran sink_left find v(sink) at=6.907u
@@ -118,17 +128,46 @@ set devices = ( $devices xgf vss xdut.gate_bias xdut.gate_top xdut.gate_top xx3 
 set devices = ( $devices xk2 xdut.clamp_2 xdut.fly_3 xdut.fly_4 vg9 xkc1 xdut.gate_1 xdut.mid xdut.clamp_1 vg9 xkc2 xdut.gate_2 xdut.mid xdut.clamp_2 vg9 xdl1n xdut.delay_1 xdut.shift_b vss vss xdl1p xdut.delay_1 xdut.shift_b vbst_in vbst_in )
 set devices = ( $devices xdl2n xdut.delay_2 xdut.shift vss vss xdl2p xdut.delay_2 xdut.shift vbst_in vbst_in xdl3n xdut.delay_3 xdut.delay_1 vss vss )
 set devices = ( $devices xdl3p xdut.delay_3 xdut.delay_1 vbst_in vbst_in xdl4n xdut.delay_4 xdut.delay_2 vss vss xdl4p xdut.delay_4 xdut.delay_2 vbst_in vbst_in )
-set devices = ( $devices xdl5n xdut.delay_5 xdut.delay_3 vss vss xdl5p xdut.delay_5 xdut.delay_3 vbst_in vbst_in xdl6n xdut.delay_6 xdut.delay_4 vss vss )
-set devices = ( $devices xdl6p xdut.delay_6 xdut.delay_4 vbst_in vbst_in xq1n xdut.plate_3 xdut.delay_5 vss vss xq1p xdut.plate_3 xdut.delay_5 xdut.drive xdut.drive )
+set devices = ( $devices xdl5n xdut.delay_5 xdut.delay_3 vss vss xdl5p xdut.delay_5 xdut.delay_3 xdut.drive xdut.drive xdl6n xdut.delay_6 xdut.delay_4 vss vss )
+set devices = ( $devices xdl6p xdut.delay_6 xdut.delay_4 xdut.drive xdut.drive xq1n xdut.plate_3 xdut.delay_5 vss vss xq1p xdut.plate_3 xdut.delay_5 xdut.drive xdut.drive )
 set devices = ( $devices xq2n xdut.plate_4 xdut.delay_6 vss vss xq2p xdut.plate_4 xdut.delay_6 xdut.drive xdut.drive xb1 xdut.mid xdut.gate_1 xdut.fly_3 vg9 )
 set devices = ( $devices xb2 xdut.mid xdut.gate_2 xdut.fly_4 vg9 xb3 xdut.fly_3 xdut.fly_4 vg9 vg9 xb4 xdut.fly_4 xdut.fly_3 vg9 vg9 )
-set devices = ( $devices xd1 vbst_in xdut.sum_tap xdut.ldo_s vss xd2 xdut.ldo_o vref xdut.ldo_s vss xpr xdut.drive xdut.ldo_o vbst_in vbst_in )
+set devices = ( $devices xd1 vbst_in xdut.sum_tap xdut.ldo_s vss xd2 xdut.ldo_o vref xdut.ldo_s vss xpr xdut.drive xdut.ldo_o xdut.boost xdut.boost )
 set devices = ( $devices xq1 xdut.guard_d xdut.tap xdut.guard_s xdut.guard_s xq2 xdut.guard_o vss xdut.guard_s xdut.guard_s xq3 xdut.guard_d xdut.guard_d vss vss )
 set devices = ( $devices xq4 xdut.guard_o xdut.guard_d vss vss xq5 xdut.guard_n xdut.guard_o vss vss xq6 xdut.guard_n vss vdd_in vdd_in )
 set devices = ( $devices xq7 xdut.want xdut.guard_n vss vss xq8 xdut.want xdut.guard_n vdd_in vdd_in xti xdut.pt_b pt vss vss )
 set devices = ( $devices xtip xdut.pt_b pt vdd_in vdd_in xtn xdut.want pt xdut.hold vss xtp xdut.want xdut.pt_b xdut.hold vdd_in )
 set devices = ( $devices xl1n xdut.fire_b xdut.hold vss vss xl1p xdut.fire_b xdut.hold vdd_in vdd_in xl2n xdut.fire xdut.fire_b vss vss )
 set devices = ( $devices xl2p xdut.fire xdut.fire_b vdd_in vdd_in xl3n xdut.hold xdut.fire_b vss vss xl3p xdut.hold xdut.fire_b vdd_in vdd_in )
+* thin-oxide devices of the doubler, held to 1.32 V
+set thin = ( xein xdut.dbl_in pc vss vss xeip xdut.dbl_in pc vdd_in vdd_in xe1n1 xdut.dbl_drive_1 pc vss vss )
+set thin = ( $thin xe1p1 xdut.dbl_drive_1 pc vdd_in vdd_in xe2n1 xdut.dbl_drive_2 xdut.dbl_in vss vss xe2p1 xdut.dbl_drive_2 xdut.dbl_in vdd_in vdd_in )
+set thin = ( $thin xe1n2 xdut.dbl_plate_1 xdut.dbl_drive_1 vss vss xe1p2 xdut.dbl_plate_1 xdut.dbl_drive_1 vdd_in vdd_in )
+set thin = ( $thin xe2n2 xdut.dbl_plate_2 xdut.dbl_drive_2 vss vss xe2p2 xdut.dbl_plate_2 xdut.dbl_drive_2 vdd_in vdd_in )
+set thin = ( $thin xen1 xdut.dbl_fly_1 xdut.dbl_fly_2 vdd_in vdd_in xen2 xdut.dbl_fly_2 xdut.dbl_fly_1 vdd_in vdd_in )
+set thin = ( $thin xep1 xdut.boost xdut.dbl_fly_2 xdut.dbl_fly_1 xdut.boost xep2 xdut.boost xdut.dbl_fly_1 xdut.dbl_fly_2 xdut.boost )
+let thin_stress = 0
+let index = 1
+while index < $#thin
+  set device = $thin[$&index]
+  let next = index + 1
+  set drain = $thin[$&next]
+  let next = index + 2
+  set gate = $thin[$&next]
+  let next = index + 3
+  set source = $thin[$&next]
+  let next = index + 4
+  set body = $thin[$&next]
+  let high = max(max(v($drain), v($gate)), max(v($source), v($body)))
+  let low = min(min(v($drain), v($gate)), min(v($source), v($body)))
+  let spread = vecmax(high - low)
+  if spread > thin_stress
+    let thin_stress = spread
+    set thin_worst = $device
+  end
+  let index = index + 5
+end
+
 let stress = 0
 let index = 1
 while index < $#devices
@@ -156,7 +195,6 @@ let error_mv = (level + 3.2) * 1e3
 let ripple_mv = (top - bottom) * 1e3
 let drift_mv = (level - level_before) * 1e3
 let startup_ns = start * 1e9
-let vref_startup_ns = vref_start * 1e9
 let step_shift_mv = (level_step - level) * 1e3
 let step_peak_mv = (step_peak - level) * 1e3
 let step_ripple_mv = (step_top - step_bottom) * 1e3
@@ -174,9 +212,9 @@ echo "vg9_drift_mv = $&drift_mv"
 echo "vg9_ripple_mv = $&ripple_mv"
 echo "vg9_startup_ns = $&startup_ns"
 echo "vref_v = $&vref_level"
-echo "vref_startup_ns = $&vref_startup_ns"
 echo "vbst_v = $&vbst_level"
 echo "drive_v = $&drive_level"
+echo "boost_v = $&boost_level"
 echo "step_shift_mv = $&step_shift_mv"
 echo "step_peak_mv = $&step_peak_mv"
 echo "step_ripple_mv = $&step_ripple_mv"
@@ -191,6 +229,8 @@ echo "load_power_uw = $&load_power_uw"
 echo "lowest_node_v = $&lowest"
 echo "stress_v = $&stress"
 echo "stress device $worst"
+echo "doubler_stress_v = $&thin_stress"
+echo "doubler stress device $thin_worst"
 .endc
 
 .end
