@@ -7,7 +7,10 @@
 
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
-* 0.4 uA from W; the capacitor to W carries MID through the well edges
+* The capacitor to W carries MID through the well edges. The bias is all
+* VG9 load: at 20 um MID's diode carried 1.8 uA while open and 3.6 uA while
+* closed (S9, tt), and the first inverter's nmos, held near threshold by
+* MID, another 1.2 uA.
 XMB mid F W W sg13_hv_pmos w=0.3u l=60u
 * 4 um diode, so that MID stays near a threshold above F when an opening
 * dumps IN into it; at 1 um the inverter below saw 1.3 V on its nmos

@@ -1,4 +1,4 @@
-* Hamcap VG9 rail, two-stage inverting pump from VBST regulated against VREF
+* Hamcap VG9 rail, two-stage inverting pump regulated against VREF
 
 .subckt gate_rail PC PT VDD VBST VREF VG9 VSS ic=1e10
 
@@ -66,9 +66,11 @@ XX4 gate_2 gate_1 VG9 VG9 sg13_hv_nmos w=0.5u l=1u
 XCK1 fly_1 gate_1 cap_cmim w=11.5u l=11.5u
 XCK2 fly_2 gate_2 cap_cmim w=11.5u l=11.5u
 
-* start-up: while VG9 is still shallow the latch cannot open an input
-* switch below its own second-stage node, so each gate is also pulled to
-* that node whenever the other node is high
+* clamps of the input-switch gates to their own second-stage node while
+* the other node is high. They open each input switch with its falling
+* plate, since the latch alone took about 5 ns and let mid discharge into
+* the falling node. At start-up they also hold a switch open that the
+* latch cannot yet pull below its node.
 XK1 clamp_1 fly_4 fly_3 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
 XK2 clamp_2 fly_3 fly_4 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
 XKC1 gate_1 mid clamp_1 VG9 sg13_hv_nmos w=20u l=0.6u ng=4
@@ -101,8 +103,8 @@ XB3 fly_3 fly_4 VG9 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
 XB4 fly_4 fly_3 VG9 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
 XISO2 VG9 VSS VSS isolbox w=30u l=20u
 
-* reservoir, 50 pF
-XCO VG9 VSS cap_cmim w=182.6u l=182.6u ic={ic}
+* reservoir, 100 pF, so that one fired period moves VG9 by less
+XCO VG9 VSS cap_cmim w=258.2u l=258.2u ic={ic}
 
 * wiring
 XWP1 plate_1 VSS cparasitic c=60f
@@ -115,8 +117,8 @@ XWF3 fly_3 VSS cparasitic c=20f
 XWF4 fly_4 VSS cparasitic c=20f
 
 * doubler from VDD for the second-stage drive
-* VBST sags by about a volt per milliampere, and at ss_cold it fell below
-* what the second stage needs once both stages drew from it. The switches
+* With both stages on VBST the rail drew about 270 uA from it and VBST
+* fell to 1.77 V at ss_cold, too little for the second stage. The switches
 * see one VDD between any two terminals, so they are thin-oxide devices,
 * the nmos in a p-well on VDD. HV switches had too little overdrive at
 * ss_cold and the doubler collapsed to 1.3 V under the plate load.

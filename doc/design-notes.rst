@@ -254,10 +254,11 @@ Auxiliary rails
         - 1.0394 / 1.0435 / 1.0444 / 1.0338
         - start to 99 % in 0.98 to 1.91 us, overshoot under 6 mV, ripple
           2.4 to 3.3 mV; at ss_cold the last window still drifts 2.7 mV
-      * - VG9 (gate_rail, 50 pF reservoir)
-        - -2.888 / -2.664 / -2.607 / no figure
-        - 70 uA pulsed load; 544 uW from VBST at tt; ripple 101 to 113 mV;
-          the ff_hot run stops on the bandgap's npn at 1.83 us
+      * - VG9 (gate_rail, 100 pF reservoir)
+        - -3.177 / -3.212 / no figure / no figure
+        - 61 uA pulsed load, VREF from a source; 129 uW from VBST and
+          203 uW from VDD at tt; ripple 129 to 312 mV; ss_hot and ff_hot
+          stop on mid's isolated-well diode (see VG9 at its real load)
 
    At the 5 to 17 uA load it was first built for, VG9 held -3.162 / -3.089 /
    -2.974 / -3.172 V and -3.150 to -3.219 V over five mismatch samples at tt,
@@ -312,6 +313,154 @@ VG9 under its real load
    loss, so the next step is to cut the load (a narrower S6 in step-up, or
    S6's step-up closing taken from VNEG) or to feed the second stage from
    VNEG with a third stage on VDD.
+
+Charge of the 3.2 V driver
+   Sense sources on every device of float_driver_hv that ends on F split
+   S6's 9.32 pC from VG9 per 200 ns (two closings, ``make block-float_s6``,
+   tt) as follows. The final nmos passes 5.46 pC, which is the switch's own
+   gate charge (5.43 pC flowed into S6's gate, 2.7 pC a closing). The
+   OPEN_B nmos passes 1.37 pC, the charge of the 100 um well-tie pmos that
+   it drives. Node B takes 0.85 pC, the MID diode 0.64 pC, the first
+   inverter's nmos 0.40 pC, the opening detector 0.33 pC and bootstrap
+   droop 0.25 pC. S9's 3.18 pC holds 1.17 pC of gate charge. Most of the
+   rest is static: MID's bias pmos carried 1.8 uA while the switch was open
+   and 3.6 uA while closed, and the first inverter's nmos, which MID holds
+   near its threshold, 1.2 uA.
+
+   A 60 um MID bias pmos (20 um before) cut S6 from 4.66 to 4.60 pC a
+   closing and S9 from 3.18 to 2.94 pC (tt), with close times, closed Vgs
+   and stress unchanged. A 60 um well-tie pmos in S6 cut its closing to
+   4.40 pC, but the well then fell 0.20 V below VSS after the inverse and
+   the largest terminal pair reached 3.32 V, so the tie stays at 100 um.
+
+   .. list-table:: S6 and S9 with the 60 um MID bias (tt / ss_cold)
+      :header-rows: 1
+
+      * - Figure
+        - S6
+        - S9
+      * - VG9 charge per closing (pC)
+        - 4.60 / 4.31
+        - 2.94 / 2.89
+      * - refresh shifter's VG9 charge per 200 ns (pC)
+        - 2.55 / 2.61
+        - 7.67 / 7.84
+      * - closed Vgs, step-up / inverse (V)
+        - -2.883, -2.211 / -2.878, -2.304
+        - gate at the end of the inverse -3.191 / -3.196
+      * - close time (ns)
+        - 1.67, 1.47 / 1.55, 1.38
+        - 1.14 / 1.09
+      * - largest terminal pair, cell / shifters (V)
+        - 3.269, 3.271 / 3.273, 3.263
+        - 3.294, 3.271 / 3.276, 3.280
+
+Refresh shifters on VG9
+   The shifters into VG9 draw more than the switches do. In S9's chain the
+   VNEG stage's output rises about 20 ns after its complement falls, so for
+   about 20 ns after each edge both inputs of the VG9 stage sit at VNEG,
+   both of its input pmos conduct, and about 140 uA flow from VSS into VG9
+   (float_s9 bench, ss_cold). Together the two chains add about 51 uA to the
+   switches' 61 uA at tt. The VG9 bench emulates only the switches. With
+   112 uA on the bench at tt the run stopped on the bandgap's npn at
+   2.97 us, before the rail had settled, so the rail is not yet shown at
+   the shifters' load.
+
+VG9 at its real load
+   The switches take 12.1 pC from VG9 in every 200 ns at tt (two S6
+   closings of 4.60 pC and one S9 closing of 2.94 pC), 61 uA, and the
+   bench's emulator now draws that. Three changes carry it:
+
+   * Sense sources in the rail (tt, 70 uA) showed the second stage's input
+     switches conducting backwards. Each gate fell over about 5 ns through
+     the weak latch while its plate fell in 1 ns, and 2.4 to 2.8 mA flowed
+     from mid into the falling flying node for about 2 ns. The start-up
+     clamps, which tie an input switch's gate to its own flying node while
+     the other node is high, are now 20 um, so the switch opens with its
+     plate. The backward charge fell from 17 to 10 pC per 400 ns. A 4 um
+     latch instead made it worse (VG9 -3.20 to -2.95 V, tt), since the
+     latch then resisted its kick.
+   * Second-stage flying capacitors of 20 and 30 pF (10 pF before) took VG9
+     from -2.889 to -3.130 and -3.202 V at tt in 4 us runs. Doubled output
+     switches, 60 pF in the first stage, wider first-stage switches or a
+     stronger pre-driver changed it by less than 35 mV, and 60 um
+     first-stage switches left the first stage stuck.
+   * At ss_cold VBST itself was the limit. With both stages on VBST the
+     rail drew 110 pC per 400 ns from it, VBST sat at 1.73 to 1.77 V, mid
+     at -1.53 V and VG9 at -2.85 to -2.96 V. The second stage's LDO now
+     runs from a doubler on VDD (two 50 pF capacitors) and only the first
+     stage stays on VBST. The doubler's switches see one VDD between any two
+     terminals, so they are thin-oxide devices, the nmos in a p-well on
+     VDD. HV switches there had about 0.3 V of overdrive at ss_cold, the
+     doubler collapsed to 1.3 V and VG9 settled at -1.14 V.
+
+   The bandgap is not in the VG9 bench any more: on the pumped VBST and on
+   a clean supply alike its npn stopped the solver under the sign-off
+   options at tt, ss_cold, ss_hot and ff_hot (2.3 to 8.4 us). VREF comes
+   from a 1.040 V source, within 6 mV of the bandgap's level on its own
+   bench at every corner, so VREF's mismatch (sigma 8.9 mV, about 27 mV at
+   VG9) is not in the mismatch samples. With gear the solver then stopped
+   on mid's isolated-well diode in a quiet stretch (ss_cold 1.73 us,
+   ff_hot 1.43 us); the bench now runs trap with a 1e-15 charge tolerance,
+   as the floating-driver benches do.
+
+   Figures from ``signoff sim signoff/hamcap.toml gate_rail --corner C
+   --samples 0`` (schematic, 61 uA emulator, VREF 1.040 V). A dash is a run
+   that the solver stopped on mid's isolated-well diode.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reservoir
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - 50 pF, VG9 (V)
+        - -3.130
+        - -3.164
+        - -3.164
+        - -3.250
+      * - 50 pF, ripple (mV)
+        - 509
+        - 339
+        - 338
+        - 527
+      * - 50 pF, drift between windows (mV)
+        - +43
+        - -55
+        - -28
+        - -16
+      * - 100 pF, VG9 (V)
+        - -3.177
+        - -3.212
+        - stopped at 1.63 us
+        - stopped at 2.17 us
+      * - 100 pF, ripple (mV)
+        - 312
+        - 129
+        - \-
+        - \-
+      * - 100 pF, drift between windows (mV)
+        - -35
+        - -126
+        - \-
+        - \-
+
+   With the 50 pF reservoir, five mismatch samples at tt (``--corner tt
+   --samples 5``) gave errors of -43.4, +10.5 and -43.1 mV, and two samples
+   stopped at 1.63 us on the same diode.
+
+   The error of the mean is set by the regulation, not by capacity. Each
+   fired period now moves VG9 by a few hundred millivolts, the comparator
+   settles into patterns of several periods, and the mean of one 0.8 us
+   window moves by up to 126 mV against the one before. At ff_hot the LDO
+   no longer holds drive plus VBST to its sum (drive 2.16 V against about
+   1.7 V), the lowest VG9 reached -3.47 V and the latch nmos of the input
+   switches 3.40 V across its terminals. The next step is to make the
+   regulation fine again (a lower LDO sum, and finding what lifts drive
+   above the LDO's output at ff_hot) and to find what kicks mid's
+   isolated well at start-up.
 
 VNDD stress at ff_hot
    The first VNDD rail reached 1.341 V at ff_hot on a plate driver kicked
