@@ -614,6 +614,12 @@ The bandgap's npn and the solver
    stopped at 1.52 us, with the 0.5 ns step at 0.58 us, and at VIN 0.95 V
    in its usual order at 0.12 us.
 
+   With the VG9 rail on its VDD doubler (100 pF reservoir) the held start
+   at ss_cold stopped at 11 ps on S9's well, with the operating point as
+   before (VG9 -3.2 V, well 0 V, F -3.2 V, gate on the well), and the 0.6 us
+   run at tt, VIN 0.95 V ran through. The cause of the ss_cold stop is not
+   found yet.
+
    The stop moves with anything that changes the solver's path (the saved
    step sequence, the order of the instances, tolerances), so it is a
    numerical breakdown in the device and not a circuit fault that a setting
