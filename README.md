@@ -35,21 +35,26 @@ from VGH or VGL.
 
 ## Results
 
-The revised gate drive is built and each block works on its own bench. In
-the sign-off run the whole pump reaches VGH 2.40 V and VGL -1.26 V at tt
-after 3.2 us, still rising, and the runs at the other corners stop on the
-solver: on the bandgap's npn, or, where VG9 starts at its level while its
-shifters are still unpowered, on S9's well pulled below ground. VG9 also
-misses its level at its real load (about 70 uA). Every pump and rise row is
-therefore open in `signoff/pending`, and the design notes keep each run and
-attempt. The figures below name their run and whether they come from the
+The revised gate drive is built and each block works on its own bench.
+The pump deck now starts from an operating point in which the outputs,
+flying capacitors, rails, floating supplies and wells are held at the
+levels of a charge phase, so every latch starts consistent and the pump
+runs cleanly. Run by hand on the schematic, it ran 3.2 us at ss_cold (VGH
+2.16 V, VGL -0.99 V, still moving) and 2 us at tt with VIN 0.95 V (VGH
+2.260 V, VGL -1.279 V, still moving), so VGL misses -1.5 V and the
+auxiliary rails draw more than the outputs deliver. Most other runs stop on
+the bandgap's npn, at a time that moves with every solver setting (design
+notes, "The bandgap's npn and the solver"). VG9 on its new VDD doubler
+holds -3.177 V at tt and -3.212 V at ss_cold on its bench, with too much
+ripple. Every pump and rise row is therefore open in `signoff/pending`, and
+the design notes keep each run and attempt. The figures below name their run and whether they come from the
 schematic or from the extracted layout.
 
 | Figure | Run | View | Result | Limit or target | Row |
 |---|---|---|---|---|---|
-| VGH, VGL over the last two 0.4 us windows, 200 / 100 uA | `signoff run signoff/hamcap.toml`, pump at tt | schematic | 2.384, 2.400 V and -1.210, -1.258 V, not settled | at least 2.25 V (function_typical) | function_typical, pending |
-| VGH, VGL at VIN 0.95 V, same windows | same, pump at tt, VIN 0.95 V (stopped at 2.92 us) | schematic | 2.185, 2.238 V and -1.172, -1.185 V | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
-| VG9 at 70 uA pulsed load | `make block-gate_rail`, tt / ss_cold / ss_hot | schematic | -2.888 / -2.664 / -2.607 V | -3.20 V within 50 mV | vg9_error, pending |
+| VGH, VGL over the last two 0.4 us windows, 200 / 100 uA | `make run-pump CORNER=ss_cold`, 3.2 us, VG9 rail before its doubler | schematic | 2.171, 2.162 V and -1.007, -0.988 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
+| VGH, VGL over 200 ns windows from 1.2 to 2 us, VIN 0.95 V | tt, scratch run with the npn order and gmin changed (design notes) | schematic | 2.254 to 2.260 V and -1.305 to -1.279 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
+| VG9 at the switches' 61 uA, VREF from a source | `signoff sim signoff/hamcap.toml gate_rail`, tt / ss_cold (ss_hot, ff_hot stop) | schematic | -3.177 / -3.212 V, ripple 312 / 129 mV, not settled | -3.20 V within 50 mV | vg9_error, pending |
 | VREF | `make block-bandgap`, tt / ss_cold / ss_hot / ff_hot | schematic | 1.0394 / 1.0435 / 1.0444 / 1.0338 V | settled | |
 | S3 closed Vgs short of VB after step-up | `signoff run signoff/hamcap.toml` (float_s3), every corner | schematic | 7 to 40 mV | -50 to 100 mV | s3_vgs_short, met |
 | S3 well against VSS after the late tie | same, float_s3 | schematic | -1 to -5 mV | within 50 mV | s3_well_tie, met |
