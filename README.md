@@ -52,6 +52,7 @@ schematic or from the extracted layout.
 
 | Figure | Run | View | Result | Limit or target | Row |
 |---|---|---|---|---|---|
+| VGH, VGL over the last two 0.4 us windows, VIN 0.95 V, 200 / 100 uA | CI's `signoff run signoff/hamcap.toml` of commit 4db53e7, pump at tt / ff_hot | schematic | 2.274, 2.276 V and -1.562, -1.567 V / 2.307, 2.309 V and -1.591, -1.588 V, VGL not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VGH, VGL over the last two 0.4 us windows, 200 / 100 uA | `make run-pump CORNER=ss_cold`, 3.2 us, VG9 rail before its doubler | schematic | 2.171, 2.162 V and -1.007, -0.988 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VGH, VGL over 200 ns windows from 1.2 to 2 us, VIN 0.95 V | tt, scratch run with the npn order and gmin changed (design notes) | schematic | 2.254 to 2.260 V and -1.305 to -1.279 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VG9 at the switches' 61 uA, VREF from a source | `signoff sim signoff/hamcap.toml gate_rail`, tt / ss_cold (ss_hot, ff_hot stop) | schematic | -3.177 / -3.212 V, ripple 312 / 129 mV, not settled | -3.20 V within 50 mV | vg9_error, pending |
