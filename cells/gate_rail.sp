@@ -27,6 +27,7 @@ XD2N2 plate_2 drive_2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
 XD2P2 plate_2 drive_2 VBST VBST sg13_hv_pmos w=12u l=0.45u ng=2
 
 * first stage, down to mid at about -VBST
+* 30 pF: at 20 pF the stage sagged under the switches' 61 uA
 XC1 plate_1 fly_1 cap_cmim w=141.4u l=141.4u
 XC2 plate_2 fly_2 cap_cmim w=141.4u l=141.4u
 XA1 fly_1 fly_2 VSS VSS sg13_hv_pmos w=20u l=0.45u ng=4
@@ -89,12 +90,14 @@ XDL5N delay_5 delay_3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
 XDL5P delay_5 delay_3 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
 XDL6N delay_6 delay_4 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
 XDL6P delay_6 delay_4 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
+* 80 um pmos: each plate moves 30 pF in about 1 ns from the doubled drive
 XQ1N plate_3 delay_5 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
 XQ1P plate_3 delay_5 drive drive sg13_hv_pmos w=80u l=0.5u ng=16
 XQ2N plate_4 delay_6 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
 XQ2P plate_4 delay_6 drive drive sg13_hv_pmos w=80u l=0.5u ng=16
 
 * second stage, from mid down to VG9
+* 30 pF second stage, was 10 pF; it carries the whole load
 XC3 plate_3 fly_3 cap_cmim w=141.4u l=141.4u
 XC4 plate_4 fly_4 cap_cmim w=141.4u l=141.4u
 XB1 mid gate_1 fly_3 VG9 sg13_hv_nmos w=30u l=0.6u ng=6
@@ -132,8 +135,10 @@ XE2N1 dbl_drive_2 dbl_in VSS VSS sg13_lv_nmos w=2u l=0.13u
 XE2P1 dbl_drive_2 dbl_in VDD VDD sg13_lv_pmos w=4u l=0.13u
 XE2N2 dbl_plate_2 dbl_drive_2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XE2P2 dbl_plate_2 dbl_drive_2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* 50 pF each: the doubler feeds the second stage's drive, about 0.1 mA
 XEC1 dbl_fly_1 dbl_plate_1 cap_cmim w=182.6u l=182.6u
 XEC2 dbl_fly_2 dbl_plate_2 cap_cmim w=182.6u l=182.6u
+* 60 and 80 um: a few ohm against 50 pF in the 50 ns half period
 XEN1 dbl_fly_1 dbl_fly_2 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
 XEN2 dbl_fly_2 dbl_fly_1 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
 XEISO VDD VDD VSS isolbox w=20u l=10u
