@@ -90,7 +90,7 @@ XDL5N delay_5 delay_3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
 XDL5P delay_5 delay_3 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
 XDL6N delay_6 delay_4 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=2
 XDL6P delay_6 delay_4 drive drive sg13_hv_pmos w=12u l=0.5u ng=2
-* 80 um pmos: each plate moves 30 pF in about 1 ns from the doubled drive
+* 80 um pmos, 26 um nmos: plate drivers for the 30 pF second stage
 XQ1N plate_3 delay_5 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
 XQ1P plate_3 delay_5 drive drive sg13_hv_pmos w=80u l=0.5u ng=16
 XQ2N plate_4 delay_6 VSS VSS sg13_hv_nmos w=26u l=0.6u ng=4
@@ -135,10 +135,10 @@ XE2N1 dbl_drive_2 dbl_in VSS VSS sg13_lv_nmos w=2u l=0.13u
 XE2P1 dbl_drive_2 dbl_in VDD VDD sg13_lv_pmos w=4u l=0.13u
 XE2N2 dbl_plate_2 dbl_drive_2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XE2P2 dbl_plate_2 dbl_drive_2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
-* 50 pF each: the doubler feeds the second stage's drive, about 0.1 mA
+* 50 pF each: the doubler carries the second stage's drive (203 uW from VDD at tt)
 XEC1 dbl_fly_1 dbl_plate_1 cap_cmim w=182.6u l=182.6u
 XEC2 dbl_fly_2 dbl_plate_2 cap_cmim w=182.6u l=182.6u
-* 60 and 80 um: a few ohm against 50 pF in the 50 ns half period
+* 60 and 80 um switches against 50 pF in each 50 ns half period
 XEN1 dbl_fly_1 dbl_fly_2 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
 XEN2 dbl_fly_2 dbl_fly_1 VDD VDD sg13_lv_nmos w=60u l=0.13u ng=12
 XEISO VDD VDD VSS isolbox w=20u l=10u
