@@ -155,9 +155,10 @@ Second review
      - No run puts the extracted core into the pump deck, so every row passes
        on the schematic while the layout may miss the main figure.
      - breaks the main figure after layout
-     - The core is drawn in part (signoff/core.toml runs DRC, LVS, extraction
-       and on-resistance rows of S8, S7, S5, S2 and S3 on the drawn trial). The
-       whole core and its extracted netlist in the pump rows are not done yet.
+     - The whole core is drawn, DRC clean and matched in LVS
+       (signoff/core.toml). With the extracted core in the pump deck the pump
+       does not run, because wiring coupling delays the refresh commands past
+       the late phase; not mended yet.
      - signoff/core.toml; pending item core_extracted
 
 Review of the first cut

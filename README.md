@@ -73,7 +73,10 @@ The whole core of cells/core.sp is drawn (doc/core.png), 922 by 414 um
 (382159 um2), DRC clean and matched in LVS. That is about five times the
 plan's 0.08 mm2, because its capacitor rows are two-thirds empty and every
 band has its own wiring channel (pending core_area). The pump and rise rows
-still run on the schematic. The drawn trial (doc/core_trial.png, 34455 um2)
+still run on the schematic. With the extracted core in its place the pump
+does not run at any corner, because the coupling capacitance of the drawn
+wiring delays the refresh commands into VNDD, VNEG and VG9 past the late
+phase. The drawn trial (doc/core_trial.png, 34455 um2)
 keeps one of each structure with its own rows and the planted layout fault.
 
 ## Commands
