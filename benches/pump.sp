@@ -116,6 +116,18 @@ let largest = @vtmax[dc]
 tran 0.2n $&stop $&start $&largest
 rusage totaltime
 
+* lowest well level of the switches that carry negative voltages, over
+* both windows
+meas tran w3_lowest min v(x1.xcore.well_3)
+meas tran w4_lowest min v(x1.xcore.well_4)
+meas tran w6_lowest min v(x1.xcore.well_6)
+meas tran w9_lowest min v(x1.xcore.well_9)
+let s3_well_min_v = w3_lowest
+let s4_well_min_v = w4_lowest
+let s6_well_min_v = w6_lowest
+let s9_well_min_v = w9_lowest
+print s3_well_min_v s4_well_min_v s6_well_min_v s9_well_min_v
+
 let stress_run = v(stress_node)
 if stress_run[0] > 0.5
   write nodes.raw

@@ -101,6 +101,11 @@ meas tran wb_b1 min wb from=1000n to=1200n
 meas tran wb_0 min v(w3) from=1000n to=1200n
 let s3_well_below_v = -((wb_b1 lt wb_0)*wb_b1 + (wb_b1 ge wb_0)*wb_0)
 
+* lowest well level over one whole pattern, from just before the
+* opening after an inverse
+meas tran w_lowest min v(w3) from=995n to=1195n
+let s3_well_min_v = w_lowest
+
 * open gate against the well, from 5 ns after each opening
 let gw = abs(v(g3)-v(w3))
 meas tran og_up max gw from=1052n to=1100n
@@ -180,7 +185,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_neg), v(xlneg.x_b), v(vneg
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_negb), v(xlneg.x), v(vneg), v(vneg)))
 print s3_vgs_after_inv_v s3_vgs_after_up_v s3_vgs_short_after_inv_v s3_vgs_short_after_up_v s3_droop_after_inv_v s3_droop_after_up_v s3_vb_end_v
-print s3_well_tie_v s3_well_tie_inv_v s3_well_below_v s3_open_gate_v s3_idle_gate_v
+print s3_well_tie_v s3_well_tie_inv_v s3_well_below_v s3_well_min_v s3_open_gate_v s3_idle_gate_v
 print s3_open_ns s3_vbst_closing_pc s3_vneg_closing_pc stress_s3_v stress_shift_v
 .endc
 .end

@@ -124,6 +124,11 @@ meas tran wb_0 min v(w6) from=1000n to=1200n
 let wb_ab = (wb_a lt wb_b)*wb_a + (wb_a ge wb_b)*wb_b
 let s6_well_below_v = -((wb_ab lt wb_0)*wb_ab + (wb_ab ge wb_0)*wb_0)
 
+* lowest well level over one whole pattern, from just before the
+* opening after an inverse
+meas tran w_lowest min v(w6) from=995n to=1195n
+let s6_well_min_v = w_lowest
+
 * open gate against the well, from 5 ns after each opening
 let gw = abs(v(g6)-v(w6))
 meas tran og_chg1 max gw from=1005n to=1050n
@@ -240,7 +245,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9), v(xig9.x_b), v(vg9), 
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), v(vg9), v(vg9)))
 print s6_vgs_up_v s6_vgs_inv_v s6_gate_up_v s6_gate_inv_v s6_droop_up_v s6_droop_inv_v s6_vb_end_v
-print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_open_gate_v s6_idle_gate_v
+print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_well_min_v s6_open_gate_v s6_idle_gate_v
 print s6_close_up_ns s6_close_inv_ns s6_open_up_ns s6_open_inv_ns
 print s6_vbst_closing_pc s6_vg9_closing_pc s6_vg9_shift_pc stress_s6_v stress_shift_v
 .endc

@@ -98,6 +98,11 @@ meas tran wb_b2 min wb from=1000n to=1200n
 meas tran wb_0 min v(w9) from=1000n to=1200n
 let s9_well_below_v = -((wb_b2 lt wb_0)*wb_b2 + (wb_b2 ge wb_0)*wb_0)
 
+* lowest well level over one whole pattern, from just before the
+* opening after an inverse
+meas tran w_lowest min v(w9) from=995n to=1195n
+let s9_well_min_v = w_lowest
+
 * open gate against the well, from 5 ns after the opening
 let gw = abs(v(g9)-v(w9))
 meas tran s9_open_gate_v max gw from=1005n to=1150n
@@ -201,7 +206,7 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9), v(xjg9.x_b), v(vg9), 
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9b), v(xjg9.x), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_s9b), v(xjg9.x), v(vg9), v(vg9)))
 print s9_gate_max_v s9_gate_min_v s9_gate_end_v s9_vgs_inv_v s9_vgl_v s9_droop_v s9_vb_end_v
-print s9_well_tie_v s9_well_tie_inv_v s9_well_below_v s9_open_gate_v s9_idle_gate_v
+print s9_well_tie_v s9_well_tie_inv_v s9_well_below_v s9_well_min_v s9_open_gate_v s9_idle_gate_v
 print s9_close_ns s9_open_ns
 print s9_vbst_closing_pc s9_vg9_closing_pc s9_vg9_shift_pc stress_s9_v stress_shift_v
 .endc
