@@ -20,15 +20,20 @@ XJNDD LATE INVL ref9_n ref9_nb VDD VNDD VSS shift_low2
 XJNEG ref9_n ref9_nb ref9_g ref9_gb VNEG VSS shift_neg
 XJG9 ref9_g ref9_gb ref_s9 ref_s9b VG9 VSS shift_neg wp=12u
 
+* well floors, outside the charge phase and the late inverse for S3 and
+* S4, outside the inverse for S6
+XF34 CHG INVL floor_34 VDD VSS floor_gate
+XF6 INV VSS floor_6 VDD VSS floor_gate
+
 * charge loop, 400 um each for about 22 ohm at ss_cold with Vgs near 2 V
 XS1 A1 VIN well_1 gate_1 chg_h late_h inv_h ref_ndd VNDD VBST VSS switch_float_iso
 XS2 A2 VIN well_2 gate_2 chg_h late_h inv_h ref_ndd VNDD VBST VSS switch_float_iso
-XS3 B1 VSS well_3 gate_3 chg_h late_h inv_h ref_neg VNEG VBST VSS switch_float
-XS4 B2 VSS well_4 gate_4 chg_h late_h inv_h ref_neg VNEG VBST VSS switch_float
+XS3 B1 VSS well_3 gate_3 chg_h late_h floor_34 ref_neg VNEG VIN VBST VSS switch_float
+XS4 B2 VSS well_4 gate_4 chg_h late_h floor_34 ref_neg VNEG VIN VBST VSS switch_float
 
 * transfer path
 XS5 B2 VIN gate_5 UP VDD VNDD VSS VIN switch_s5
-XS6 A2 B1 well_6 gate_6 up_h inv_h invl_h tie6_hb ref_g9 VG9 VIN VBST VSS switch_s6
+XS6 A2 B1 well_6 gate_6 up_h inv_h invl_h tie6_hb floor_6 ref_g9 VG9 VIN VBST VSS switch_s6
 XW7 A1 VGHS well_7 well_select
 * S7: 400 um with a 3 pF kick, 20 to 31 ohm through the drawn trial
 XS7 A1 VGH well_7 gate_7 up_h up_hb VBST VSS switch_kick wsw=400u ngsw=40 ck=3p

@@ -1,6 +1,6 @@
 * Hamcap core trial: one of each structure that the drawn core needs
 
-.subckt core_trial INV ON UP_H UP_HB A1 A2 B2 G2 QA QB QG K KB B1 SET3 TIE3 TIE3_INV REFRESH3
+.subckt core_trial INV ON UP_H UP_HB A1 A2 B2 G2 QA QB QG K KB B1 SET3 TIE3 FLOOR3 REFRESH3
 + VGH VIN VDD VNDD VNEG VBST VSS
 
 * S8 and the VBST shifter that drives it, as in the core
@@ -31,5 +31,5 @@ XQW2 q_well QB QA q_well sg13_hv_nmos w=2u l=0.6u
 XQISO q_well VIN VSS isolbox w=12u l=13u
 
 * S3 on its floating driver, refreshed from VNEG
-XS3 B1 VSS well_3 gate_3 SET3 TIE3 TIE3_INV REFRESH3 VNEG VBST VSS switch_float
+XS3 B1 VSS well_3 gate_3 SET3 TIE3 FLOOR3 REFRESH3 VNEG VIN VBST VSS switch_float
 .ends core_trial

@@ -1,6 +1,8 @@
 * Hamcap pmos switch on a floating driver with its ties on VIN (S1, S2)
 
-* As switch_float, with the ties in an isolated p-well on T2, for T2 at VIN
+* T1 is the terminal that moves with the stack, T2 sits at VIN. TIE (late
+* phase) and TIE_INV (inverse), both VBST level, tie the well to T2 from an
+* isolated p-well on T2, and F is refreshed from RAIL after the late tie.
 .subckt switch_float_iso T1 T2 W GATE SET TIE TIE_INV REFRESH RAIL VBST VSS wsw=400u ngsw=40 cb=10p wref=10u ngref=2 wtie=20u
 
 XW T1 T2 W well_select

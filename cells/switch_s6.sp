@@ -3,8 +3,9 @@
 * Closed while UP_H or INV_H is high, on a 3.2 V floating supply from VG9
 * that is refreshed late in the inverse, with the well tied to VSS on
 * INVL_H. The well is tied to VIN, early in a charge phase that follows
-* an inverse and late in one that follows a step-up, while TIE6_HB is low.
-.subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p
+* an inverse and late in one that follows a step-up, while TIE6_HB is low,
+* and held above ground by a follower from VIN while FLOOR is high.
+.subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB FLOOR REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p wfl=200u ngfl=40
 
 * transfer phase, VBST level
 XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=6u l=0.45u
@@ -26,24 +27,25 @@ XW sel VSS W well_select
 XSG W VSS A2 W sg13_hv_pmos w=150u l=0.5u ng=15
 
 * well ties
-* The opening gate takes about 2.6 pC from the well. After the inverse it
-* comes from VSS through XTP, on while the driver reports an opening, and
-* XTG, whose enable falls slowly after INVL_H so that it covers the opening
-* but never the end of a step-up.
-XTE1 tie_b INVL_H VBST VBST sg13_hv_pmos w=1u l=0.45u
-XTE2 tie_b INVL_H VSS VSS sg13_hv_nmos w=1u l=0.45u
-XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=2u l=0.45u
-XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.3u l=4u
-XTP W open_b tie_mid W sg13_hv_pmos w=100u l=0.5u ng=10
-* 160 um, gate at VBST: with 80 um the opening charge pulled the well
-* 0.18 V below VSS and F past 3.3 V from the refresh cascode's gate
-* (ss_cold, VIN 1.05 V, VDD 1.32 V)
-XTG tie_mid tie_on VSS VSS sg13_hv_nmos w=160u l=0.6u ng=16
-XTD W INVL_H VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
+* The opening gate takes about 2.6 pC from the well at the end of the
+* inverse, while the well sits at VSS. A follower from VIN, enabled by
+* FLOOR (VDD level) outside the inverse, supplies it and lifts the well
+* towards VDD less a threshold, just before the VIN tie takes it to VIN.
+* 200 um: at 150 um the opening still pulled the well 36 mV below ground
+* at ss_cold. Through a tie to VSS the same charge pulled it 0.12 to
+* 0.18 V below (float_s6).
+XF VIN FLOOR W VSS sg13_hv_nmos w={wfl} l=0.45u ng={ngfl}
+* 30 um: the refresh in the inverse pulls the well through the bootstrap
+* capacitor, 47 mV below ground at 10 um (ss_cold)
+XTD W INVL_H VSS VSS sg13_hv_nmos w=30u l=0.6u ng=6
 * The well goes down to 0 in the inverse, so the VIN tie is a pmos in the
 * switch well with its gate at VBST while off
 XTV W TIE6_HB VIN W sg13_hv_pmos w=40u l=0.5u ng=8
 
+* The driver's opening output has no tie to drive here. Bare, it rose
+* 0.11 V above the well on the opening edge, 3.31 V from F (tt), so it
+* keeps a 50 fF load.
+XCOB W open_b cap_cmim w=5.8u l=5.8u
 XD W F GATE open_b trans REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1
 
 * 440 um: about 24 ohm in the inverse at ss_cold, terminals at -VIN

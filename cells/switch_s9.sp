@@ -17,10 +17,17 @@ XTE2 tie_b LATE_H VSS VSS sg13_hv_nmos w=1u l=0.45u
 XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=4u l=0.45u
 XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.5u l=2u
 XT W tie_on VSS VSS sg13_hv_nmos w=20u l=0.6u ng=4
-XTI W INV_H VSS VSS sg13_hv_nmos w=20u l=0.6u ng=4
+* 40 um: the drain falling into the inverse pulled the well 0.12 V below
+* ground through 20 um, 66 mV through 40 um, and no less through 80 um
+* (float_s9, tt)
+XTI W INV_H VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
 * S9 opens only at the end of the inverse, with its well on VSS, and the
-* opening gate charge comes from VSS through this pmos
-XTO W open_b VSS W sg13_hv_pmos w=60u l=0.5u ng=6
+* opening gate charge comes from VSS through this pmos. 150 um: 60 mV
+* below ground at the opening against 94 mV at 60 um (tt). A follower from
+* VIN here lifted the well while the refresh from VG9 was still running,
+* put 3.30 V across the driver at ss_cold and stopped the solver at the
+* first refresh at tt and ff_hot.
+XTO W open_b VSS W sg13_hv_pmos w=150u l=0.5u ng=15
 
 * 8 um refresh with a narrow cascode, which limits the current of the
 * first refresh after power-up to what XT can carry. With 30 pF of

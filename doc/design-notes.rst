@@ -682,7 +682,7 @@ Drawn core trial
    ss_hot / ff_hot: S8 23.8 / 21.9 / 37.3 / 25.0, S7 21.8 / 23.6 / 31.1 /
    20.2, S5 22.3 / 24.9 / 32.4 / 20.0, S2 18.5 / 20.1 / 26.9 / 17.4, and S3
    with its driver at most 28.9 (ss_hot), at least 18.9 (ff_hot). The trial
-   is 34455 um2. A planted layout fault (S3's gate bar drawn off the
+   was 34455 um2 when first drawn. A planted layout fault (S3's gate bar drawn off the
    driver's gate track) is caught by LVS.
 
    The isolated p-well on F first measured 24 by 14 um and could not hold
@@ -712,8 +712,8 @@ Whole drawn core
    ``signoff run signoff/core.toml`` is DRC clean, matched in LVS and
    extracted with capacitance; S1 closed from CHG through the extracted core
    measured 22.54 / 25.06 / 32.49 / 20.38 ohm at tt / ss_cold / ss_hot /
-   ff_hot (row s1_ron). The core is 922 by 414 um (382159 um2); MOS devices
-   cover 13456 um2 and MIM plates 57935 um2 of it. Flatter capacitor plates
+   ff_hot (row s1_ron). The core was 922 by 414 um (382159 um2) when first
+   drawn; MOS devices covered 13456 um2 and MIM plates 57935 um2 of it. Flatter capacitor plates
    and other band splits gave 360k to 469k um2 and were not kept.
 
    The first DRC found 12 hits of LU.a (p+ more than 20 um from its tie) at
@@ -749,6 +749,159 @@ Whole drawn core
    placement and margins (float_driver XISO 53.1 by 16.3 against 46 by 16,
    the shifters' XISO 27 by 10.3 against 12 by 10). The extraction carries
    no isolated wells, so these sizes change no simulated figure.
+
+Wells below ground
+   The n-wells of S3, S4, S6 and S9 dipped below ground in every period,
+   although the specification says that they never do. Lowest well level
+   over a settled pattern, ``make block-float_s3``, ``block-float_s6`` and
+   ``block-float_s9`` (tt / ss_cold / ss_hot / ff_hot): S3 -125 / -118 /
+   -106 / -126 mV, S6 -150 / -181 / -119 / -117 mV, S9 -118 / -102 / -91 /
+   -129 mV. In the pump (tt, VIN 0.95 V, 0.4 to 1.2 us, ``make run-pump``
+   with ``stop_time=1.2u``) S3 and S4 reached -100 mV, S6 -149 mV and S9
+   -145 mV. The benches had computed the lowest level all along but folded
+   it into the well's distance below its terminal, and no row held it.
+
+   A tie to ground can only hold a well a drop below ground while something
+   pulls charge out of it. The opening gate takes 1.6 pC (S3, S4), 2.6 pC
+   (S6) or 1.2 pC (S9) from the well within one or two nanoseconds, a drain
+   that falls into the inverse pulls through its junction, and a refresh
+   pulls through the bootstrap capacitor. Through 50 to 100 ohm of tie that
+   is tens of millivolts for each milliamp, so wider ties alone cannot reach
+   the millivolt that the new rows allow (s3_well_floor, s6_well_floor,
+   s9_well_floor on the driver benches, pump_s3_well_floor to
+   pump_s9_well_floor on the pump deck). The charge has to come from above
+   ground.
+
+   The fix is a follower from VIN into the well, an nmos with its gate at
+   VDD (floor_gate). It sources current whenever the well is below VDD less
+   a threshold, 0.2 to 0.65 V over the corners, and never sinks. With the
+   well at 2 VIN in step-up its gate sits at most 0.37 V above VIN, below
+   threshold, so it cannot discharge the stack into VIN (7 nA at ff_hot,
+   VIN 0.95 V, VDD 1.32 V, DC). It must be off wherever a tie to ground
+   holds the well, or VIN shorts through both, and wherever a refresh is
+   running, or the bootstrap capacitor is charged past VB.
+
+   S3 and S4, lowest well level (mV, float_s3, tt / ss_cold / ss_hot /
+   ff_hot) and charge from VIN through the follower per 200 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Lowest well level
+        - Follower charge
+      * - 1. 40 um follower, gate from an inverter on the late phase, inverse
+          and opening ties removed
+        - -23 / -182 / -66 / -25
+        - the follower's gate rose over 2.5 ns at ss_cold and missed the
+          opening; in the inverse the selector's ground device fought it,
+          19 pC at tt
+      * - 2. 80 um, gate NOR(LATE, INVL) with 24 um pmos, 20 um late tie
+        - -22 / -20 / -22 / -24
+        - 5 to 16 pC; with a 60 um tie -8 mV everywhere but 12 to 47 pC,
+          the follower fighting the tie while it lets go; with the gate on
+          the tie's own enable the follower came too late (-0.56 to -0.73 V)
+      * - 3. (kept) 80 um, gate NOR(CHG, INVL), 30 um late tie letting go
+          faster
+        - -15.3 / -13.5 / -15.4 / -16.7
+        - 4.0 to 10.9 pC
+
+   The remaining dip is the refresh pulling on the well through the late
+   tie, which must hold the well exactly at ground for the refresh (row
+   s3_well_tie). The closed gate, VB and stress rows hold: VB less the closed
+   Vgs after step-up 11.7 / 5.3 / 31.8 / 19.0 mV, well at the end of the
+   late tie -1.0 / -0.5 / -2.7 / -1.6 mV. At power-up, before the first
+   refresh, the follower lifts the well and the empty bootstrap capacitor
+   together, which puts 3.275 V across the refresh switch at ff_hot, the
+   largest pair in the cell.
+
+   S6 (float_s6, mV, tt / ss_cold / ss_hot / ff_hot):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Lowest well level
+        - Other effects
+      * - 1. opening tie doubled (200 um pmos, 320 um nmos)
+        - -84 / -103 / -68 / -65
+        - closed Vgs in step-up fell from -2.881 to -2.837 V (tt), more
+          charge from VG9
+      * - 2. 60 um follower, gate NOT INV, opening tie removed
+        - +8 / -143 / -39 / +74
+        - OPEN_B, now bare, rose above the well and put 3.31 V on the
+          driver; too weak at ss_cold
+      * - 3. (kept) 200 um follower, inverse tie 30 um, 50 fF on OPEN_B
+        - +2.4 / -23.3 / +16.9 / +35.0
+        - closed Vgs in step-up -2.933 / -2.944 / -2.819 / -2.911 V (was
+          -2.881 / -2.874 / -2.768 / -2.873), VG9 charge per closing 4.0 pC
+          at tt (was 4.6), largest pair 3.288 V
+
+   S6's refresh ends before its opening on the schematic (ref_g9 is back
+   at VG9 within a nanosecond of INV falling, before S6's gate starts to
+   rise, at tt and ss_cold), so the follower can lift the well there. Its charge is
+   no loss, because the VIN tie takes the well to VIN a few nanoseconds
+   later. At ss_cold the remaining dip is the refresh in the inverse pulling
+   through the inverse tie.
+
+   S9 (float_s9, mV, tt / ss_cold / ss_hot / ff_hot):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Lowest well level
+        - Other effects
+      * - 1. (kept) inverse tie 40 um, opening tie 150 um
+        - -65.7 / -54.8 / -51.6 / -74.1
+        - VG9 charge per closing up by about 0.4 pC
+      * - 2. inverse tie 80 um, opening tie 300 um
+        - -67.7 / -52.6 / -71.5 / -71.6
+        - no gain, another 1 pC from VG9
+      * - 3. 120 um follower on NOR(INV, late tie enable) in place of the
+          opening tie
+        - -123 at ss_cold, -39 at ss_hot
+        - the solver stopped at the first refresh after power-up at tt and
+          ff_hot (447 ns); 3.303 V across the driver at ss_cold
+
+   S9's bootstrap has about 10 mV of stress margin at 3.2 V, so a lift of
+   its well while the refresh from VG9 still runs breaks 3.3 V, and the
+   well must sit at ground through the inverse for S9's drive. The rows
+   stay in signoff/pending with the figures above.
+
+   The pump with these changes, compared with the circuit before them, both
+   at tt, VIN 0.95 V, full load, from the deck's starting levels, with the
+   bandgap replaced by a 1.040 V source through 1 kohm (scratch runs: with
+   the bandgap the new circuit stopped on its npn at 0.52 us, and the old
+   one with the source stopped at 0.23 us, so the old circuit ran with gmin
+   1e-11). Means over 1.6 to 2.0 us, neither settled:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - VGH, VGL (V)
+        - 2.278, -1.563
+        - 2.294, -1.556
+      * - input power (mW), efficiency
+        - 2.192, 27.9 %
+        - 2.225, 27.6 %
+      * - ripple on VGH, VGL (mV)
+        - 232, 103
+        - 211, 105
+      * - lowest well, S3 / S4 / S6 / S9 (mV, 1.2 to 2.0 us)
+        - -98 / -98 / -147 / -117
+        - -17 / -17 / -13 / -54
+
+   No listed miss moved by a tenth. The whole core is now 942 by 414 um
+   (389935 um2) and the trial 34642 um2, DRC clean and matched in LVS.
+
+   The VIN tie of S6 (XTV) is a pmos in S6's well with its source on VIN,
+   so while the well sits near ground in the inverse that source junction
+   is forward-biased by VIN. A DC point at tt (40 um, well at 0.05 V, as in
+   the inverse of float_s6) gives 0.32 mA from VIN. It is not mended here.
 
 First cut
 ---------

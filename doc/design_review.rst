@@ -4,7 +4,7 @@ Design review
 Reviews of the plan, made by reading and hand calculation against the
 requirements, raised the cases below: findings 1 to 11 before the first cut,
 cases 12 to 16 while it was being built, 17 to 23 from the first cut's runs
-and 24 to 28 on the revised gate drive. The fixes are those of the present
+and 24 to 29 on the revised gate drive. The fixes are those of the present
 design. Each row below gives the failing
 case in short, how bad it is, what the design does about it, and the run or
 test that covers it. Results of the long runs are kept in the design notes.
@@ -294,3 +294,9 @@ Review of the revised gate drive
        to 2 uA.
      - vgh_min at every corner on the schematic and on the extracted core;
        loss items in the design notes
+   * - 29
+     - Opening gates and falling drains pull the wells of S3, S4, S6 and S9
+       0.1 to 0.2 V below ground.
+     - breaks the well rule
+     - VIN followers for S3, S4 and S6, wider ties for S9
+     - well floor rows, driver benches and pump

@@ -590,11 +590,11 @@ def floating_switch(fp, left, y, name="xs3"):
     stand in the isolated p-well on F, the long leak in a row of its own
     above the tie; the refresh switch has its own p-well on the rail, right
     of it. A channel over the ring carries the driver's nets up to the pmos
-    row, which shares one n-well on W with the switch, its opening tie and
-    its well selector. The bootstrap capacitor lies above the switch, clear
+    row, which shares one n-well on W with the switch and its well
+    selector. The bootstrap capacitor lies above the switch, clear
     of the driver. The latch's coupling pair (ABBA), its store capacitor and
-    the local kick pair stand at the left, the well ties on the substrate
-    and the late tie's delay chain at the right."""
+    the local kick pair stand at the left, the late tie and the floor
+    follower on the substrate and the late tie's delay chain at the right."""
     part, net = parts(fp, name)
     t1, gate, t2, well = (net("xs", terminal) for terminal in "dgsb")
     low, rail = net("xd.xrf", "d"), net("xd.xrf", "s")
@@ -627,10 +627,10 @@ def floating_switch(fp, left, y, name="xs3"):
                    sides=["top" if short(n) else "bottom"], reach=reach(n)) for n in pmos_names]
     refresh = fp.mos(part("xd.xrf"))
     switch = fp.mos(part("xs"), sides=["bottom"], bands=[t1, t2], lean=True)
-    opening_tie = fp.mos(part("xto"), sides=["bottom"], bands=[well, t2])
     selectors = [fp.mos(part("xw.xpa"), bands=[well, t1]), fp.mos(part("xw.xpb"), bands=[well, t2])]
-    ties = [fp.mos(part("xt"), bands=[vss, well]), fp.mos(part("xti"), bands=[vss, well])]
-    fp.realise(nmos + long + pmos + [refresh, switch, opening_tie] + selectors + ties)
+    vin = net("xf", "d")
+    ties = [fp.mos(part("xt"), bands=[vss, well]), fp.mos(part("xf"), bands=[vin, well])]
+    fp.realise(nmos + long + pmos + [refresh, switch] + selectors + ties)
 
     # isolated p-well on F: tie, leak, then the nmos row with its tops on one line
     iso = fp.place(fp.isolbox(part("xd.xiso"), turned=True), x, y)
@@ -680,16 +680,15 @@ def floating_switch(fp, left, y, name="xs3"):
         left = placed_p[-1].box[2] + 1.0
     row_top = max(group.box[3] for group in placed_p)
 
-    # switch row over the well's tie: switch, opening tie, well selector
+    # switch row over the well's tie: switch, well selector
     big = fp.put(switch, x + 1.0 - switch.box[0], row_top + 2.5 - switch.box[1])
-    tie_o = fp.put(opening_tie, big.box[2] + 1.0 - opening_tie.box[0], big.origin[1])
-    placed_s, left = [], tie_o.box[2] + 1.0
+    placed_s, left = [], big.box[2] + 1.0
     for group in selectors:
         placed_s.append(fp.put(group, left - group.box[0], big.origin[1] + 1.0))
         left = placed_s[-1].box[2] + 1.0
     well_right = max(group.box[2] for group in placed_p + placed_s)
     well_tie = fp.place(fp.tie("ntap1", well_right - x - 1.0, 1.0, well), x + 1.0, row_top + 0.3)
-    switch_top = max(group.box[3] for group in [big, tie_o] + placed_s)
+    switch_top = max(group.box[3] for group in [big] + placed_s)
     fp.well(well, x + 0.38, min([bottom - 0.62] + [group.box[1] for group in placed_p]), well_right + 0.62, switch_top + 0.62)
     for drawn, group in zip(pmos, placed_p):
         if drawn.layout["sides"] == ["bottom"] and drawn.layout["bands"][-1] == well:
@@ -700,31 +699,35 @@ def floating_switch(fp, left, y, name="xs3"):
     for group in placed_s:
         band = pin(group, well)
         fp.wire(well, "Metal3", band.x0, well_tie.box[3] - 0.5, band.x1, band.y0 + 0.1)
-    fp.join(well, [pin(tie_o, well), metal3(well_tie)])
 
     # The late tie's delay chain stands right of the well, above the well's
-    # tie, with the late tie under its output; the inverse tie is at its left.
+    # tie, with the late tie under its output; the floor follower is at its
+    # right, its drain on VIN.
     tie_level = (well_tie.box[1] + well_tie.box[3]) / 2
     chain = [name for name in fp.netlist if name.startswith(part("xte"))]
     chain_box, _, chain_columns = inverter_chain(fp, chain, left=well_right + 0.62 + WELL_TO_WELL, bottom=tie_level + 0.8)
     late = chain_columns[1][0]
     tie_on = late.devices[0][0].terminals["d"]
-    ties.sort(key=lambda group: group.devices[0][0].terminals["g"] == tie_on)
-    placed_t, left = [], pin(late, tie_on).x1 + 0.6
-    for group in reversed(ties):
-        placed_t.insert(0, fp.put(group, left - group.box[2], well_tie.box[1] - 0.6 - group.box[3]))
-        left = placed_t[0].box[0] - 1.0
+    ties.sort(key=lambda group: group.devices[0][0].terminals["g"] != tie_on)
+    placed_t = [fp.put(ties[0], pin(late, tie_on).x1 + 0.6 - ties[0].box[2],
+                       well_tie.box[1] - 0.6 - ties[0].box[3])]
+    placed_t.append(fp.put(ties[1], placed_t[0].box[2] + 1.0 - ties[1].box[0],
+                           well_tie.box[1] - 0.6 - ties[1].box[3]))
     if placed_t[0].box[0] < well_right + 0.62 + WELL_TO_NMOS:
         raise LayoutError(f"{name}: the well ties reach into the well")
     vss_tie = fp.place(fp.tie("ptap1", placed_t[-1].box[2] - placed_t[0].box[0], 1.0, vss),
                        placed_t[0].box[0], min(group.box[1] for group in placed_t) - 1.6)
     for group in placed_t:
-        foot = pin(group, vss)
-        fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
+        if net_of(group, "d") == vin:
+            foot = pin(group, vin)
+            fp.label(vin, "Metal3", (foot.x0 + foot.x1) / 2, (foot.y0 + foot.y1) / 2)
+        else:
+            foot = pin(group, vss)
+            fp.wire(vss, "Metal3", foot.x0, vss_tie.box[1] + 0.5, foot.x1, foot.y0 + 0.1)
         bar = pin(group, group.devices[0][0].terminals["g"])
         if bar.net in fp.ports:
             fp.label(bar.net, "Metal3", (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2)
-    bar = pin(placed_t[-1], tie_on)
+    bar = pin(placed_t[0], tie_on)
     fp.join(tie_on, [bar, pin(late, tie_on)], prefer=bar.x0)
 
     # the refresh switch's ring to the ties' substrate tie, along its own strip
@@ -735,7 +738,7 @@ def floating_switch(fp, left, y, name="xs3"):
     upper = [switch_top + 0.45 + i * TRACK for i in range(2)]
     a, b = placed_s
     for terminal, level, others in ((t1, upper[0], [pin(a, t1), pin(b, t1)]),
-                                    (t2, upper[1], [pin(tie_o, t2), pin(a, t2), pin(b, t2)])):
+                                    (t2, upper[1], [pin(a, t2), pin(b, t2)])):
         band = pin(big, terminal)
         places = bus(fp, terminal, [(band, band.x0 + fraction * (band.x1 - band.x0)) for fraction in (0.1, 0.37, 0.63, 0.9)]
                      + [(shape, None) for shape in others], level)
@@ -788,7 +791,6 @@ def floating_switch(fp, left, y, name="xs3"):
     ring = pin(iso, well)
     pins[well] += [(metal3(well_tie), None), (pin(keep, well), None), (ring, ring.x1 - 0.3)]
     pins[gate].append((pin(big, gate), None))
-    pins[net_of(tie_o, "g")].append((pin(tie_o, net_of(tie_o, "g")), None))
     for unit, capacitor in ((pair[3], first), (pair[2], second), (keep, store)):
         plate = fp.device(capacitor).terminals["plus"]
         pins[plate].append((pin(unit, plate), None))
@@ -904,8 +906,8 @@ def core_trial(fp):
 # have pmos of 30 um fingers and stand in a band of their own, so that the
 # risers from the switches' latches stay short.
 CORE_BANDS = [[["xs8", "xhinv"], ["xs7", "xw7", "xhup"], ["xs1"]],
-              [["xs2"], ["xs6", "xhtie6", "xhinvl"]],
-              [["xs3"], ["xs4"]],
+              [["xs2"], ["xs6", "xhtie6", "xhinvl", "xf6"]],
+              [["xs3", "xf34"], ["xs4"]],
               [["xs5"], ["xs9"], ["xclamp"]],
               [["xhchg", "xhlate", "xlndd"], ["xlneg", "xindd", "xineg", "xig9", "xjndd", "xjneg", "xjg9"]]]
 DOMAIN_GAP = WELL_TO_WELL

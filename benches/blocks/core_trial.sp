@@ -60,13 +60,13 @@ Vb2m b2_meter 0 0
 * the refresh on, as at power-up. The refresh lets go at 500 ns, SET3 (VBST
 * level) closes the latch at 510 ns and F is refreshed again from 515 ns.
 * Each control comes through about 60 ohm of rppd with 1 ns edges, REFRESH3
-* at VNEG level.
+* at VNEG level. FLOOR3 stays low, as through a charge phase.
 Vset3 set3_source 0 pwl(0 0 510n 0 511n {vbst})
 XRset3 set3_source set3 0 rppd w=10u l=2u
 Vtie3 tie3_source 0 pwl(0 0 1n {vbst})
 XRtie3 tie3_source tie3 0 rppd w=10u l=2u
-Vtie3i tie3i_source 0 0
-XRtie3i tie3i_source tie3_inv 0 rppd w=10u l=2u
+Vfloor3 floor3_source 0 0
+XRfloor3 floor3_source floor3 0 rppd w=10u l=2u
 Vref3 ref3_source 0 pwl(0 0 500n 0 501n {-vbst} 515n {-vbst} 516n 0)
 XRref3 ref3_source refresh3 0 rppd w=10u l=2u
 
@@ -93,7 +93,7 @@ Rqa qa 0 1meg
 Rqb qb 0 1meg
 Rqg qg 0 1k
 
-XDUT inv on up_h up_hb a1 a2 b2 g2 qa qb qg k kb b1 set3 tie3 tie3_inv refresh3
+XDUT inv on up_h up_hb a1 a2 b2 g2 qa qb qg k kb b1 set3 tie3 floor3 refresh3
 + vgh vin vdd vndd vneg vbst 0 core_trial
 
 .control

@@ -39,15 +39,14 @@ XCnegc 0 vnegc cap_cmim w=81.6u l=81.6u
 .param h={vdd_logic}
 Vchg chg_s 0 pwl(0 0 0.5n 0 1.5n {h} 4.5n {h} 46.5n {h} 47.5n 0 100.5n 0 101.5n {h} 146.5n {h} 147.5n 0 200.5n 0 201.5n {h} 204.5n {h} r=4.5n td={ten})
 Vlate late_s 0 pwl(0 0 4.5n 0 5.5n {h} 45.5n {h} 46.5n 0 104.5n 0 105.5n {h} 145.5n {h} 146.5n 0 204.5n 0 r=4.5n td={ten})
-Vinv inv_s 0 pwl(0 0 4.5n 0 150n 0 151n {h} 197n {h} 198n 0 204.5n 0 r=4.5n td={ten})
+Vinvl invl_s 0 pwl(0 0 4.5n 0 154n 0 155n {h} 196n {h} 197n 0 204.5n 0 r=4.5n td={ten})
 XRchg chg_s chg 0 rppd w=1u l=4u
 XRlate late_s late 0 rppd w=1u l=4u
-XRinv inv_s inv 0 rppd w=1u l=4u
+XRinvl invl_s invl 0 rppd w=1u l=4u
 
 * VBST copies and the refresh shifter, VDD to VNDD to VNEG
 XHchg chg chg_h chg_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
 XHlate late late_h late_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
-XHinv inv inv_h inv_hb vdd vbst 0 shift_high lpmos=0.45u lnmos=0.45u
 XLndd late ref_ndd ref_nddb vdd vndd 0 shift_low
 XLneg ref_ndd ref_nddb ref_neg ref_negb vneg 0 shift_neg
 
@@ -60,7 +59,11 @@ XC1 a1 b1 0 cap_array
 XWa1 a1 0 cparasitic c=1p
 
 * switch under test
-XS3 b1 0 w3 g3 chg_h late_h inv_h ref_neg vnegc vbstc 0 switch_float
+XS3 b1 0 w3 g3 chg_h late_h floor ref_neg vnegc vin vbstc 0 switch_float
+
+* well floor enable, loaded with S4's follower as in the core
+XF34 chg invl floor vdd 0 floor_gate
+XS4F 0 floor 0 0 sg13_hv_nmos w=80u l=0.45u ng=16
 
 .control
 set num_threads=1
@@ -91,7 +94,7 @@ meas tran vb_min_inv min vb3 from=1000n to=1005n
 let s3_droop_after_inv_v = vb_before_inv-vb_min_inv
 meas tran s3_vb_end_v find vb3 at=1145n
 
-* well against VSS at the end of each tie
+* well against VSS at the end of the late tie and of the inverse
 meas tran s3_well_tie_v find v(w3) at=1145n
 meas tran s3_well_tie_inv_v find v(w3) at=1195n
 
@@ -163,8 +166,7 @@ let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_b), v(late_h), 0, 0))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_on), v(xs3.tie_b), v(vbstc), v(vbstc)))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(xs3.tie_on), v(xs3.tie_b), 0, 0))
 let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(xs3.tie_on), 0, 0))
-let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(inv_h), 0, 0))
-let stress_s3_v = mx(stress_s3_v, pairmax(v(w3), v(xs3.open_b), 0, v(w3)))
+let stress_s3_v = mx(stress_s3_v, pairmax(v(vin), v(floor), v(w3), 0))
 let stress_shift_v = 0
 let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.in_b), v(late), 0, 0))
 let stress_shift_v = mx(stress_shift_v, pairmax(v(xlndd.in_b), v(late), v(vdd), v(vdd)))

@@ -78,10 +78,14 @@ XC2 a2 b2 0 cap_array
 XWa1 a1 0 cparasitic c=1p
 XWa2 a2 0 cparasitic c=1p
 XS2 a2 vin w2 g2 chg_h late_h inv_h ref_ndd vndd vbst 0 switch_float_iso
-XS3 b1 0 w3 g3 chg_h late_h inv_h ref_neg vneg vbst 0 switch_float
+
+* well floors, as in the core
+XF34 chg invl floor_34 vdd 0 floor_gate
+XF6 inv 0 floor_6 vdd 0 floor_gate
+XS3 b1 0 w3 g3 chg_h late_h floor_34 ref_neg vneg vin vbst 0 switch_float
 
 * switch under test
-XS6 a2 b1 w6 g6 up_h inv_h invl_h tie6_hb ref_g9 vg9c vin vbstc 0 switch_s6
+XS6 a2 b1 w6 g6 up_h inv_h invl_h tie6_hb floor_6 ref_g9 vg9c vin vbstc 0 switch_s6
 
 .control
 set num_threads=1
@@ -180,12 +184,7 @@ let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.sel), v(a2), v(b1), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), 0, v(xs6.sel), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(xs6.sel), 0, v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), 0, v(a2), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_b), v(invl_h), v(vbstc), v(vbstc)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_b), v(invl_h), 0, 0))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_on), v(xs6.tie_b), v(vbstc), v(vbstc)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_on), v(xs6.tie_b), 0, 0))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(xs6.open_b), v(xs6.tie_mid), v(w6)))
-let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.tie_mid), v(xs6.tie_on), 0, 0))
+let stress_s6_v = mx(stress_s6_v, pairmax(v(vin), v(floor_6), v(w6), 0))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(invl_h), 0, 0))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(w6), v(tie6_hb), v(vin), v(w6)))
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.xd.mid), v(xs6.f), v(w6), v(w6)))

@@ -1,0 +1,17 @@
+* Hamcap well floor enable, VDD logic
+
+* Y is high, at VDD, while A and B are both low. It drives the gates of the
+* VIN followers that hold the wells of S3, S4 and S6 above ground. VDD less
+* an nmos threshold sits below VIN at every corner, so a follower can never
+* pull a well down to VIN.
+.subckt floor_gate A B Y VDD VSS wp=16u ngp=4 wn=2u
+
+* series pmos wide enough to raise 0.6 pF of follower gate within about
+* 0.5 ns at ss_cold
+XPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+XPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
+
+XWY Y VSS cparasitic c=20f
+.ends floor_gate
