@@ -1,13 +1,13 @@
 * Hamcap well floor enable, VDD logic
 
 * Y is high, at VDD, while A and B are both low. It drives the gates of the
-* VIN followers that hold the wells of S3, S4 and S6 above ground. VDD less
-* an nmos threshold sits below VIN at every corner, so a follower can never
-* pull a well down to VIN.
+* VIN followers that lift the wells of S3, S4 and S6 outside their ties.
+* VDD less an nmos threshold sits below VIN at every corner, so a follower
+* can never pull a well down to VIN.
 .subckt floor_gate A B Y VDD VSS wp=16u ngp=4 wn=2u
 
-* series pmos wide enough to raise 0.6 pF of follower gate within about
-* 0.5 ns at ss_cold
+* wide series pmos: follower gates that rose over 3 ns missed S3's
+* opening at ss_cold (float_s3)
 XPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 XPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u

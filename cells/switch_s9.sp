@@ -18,8 +18,8 @@ XTE3 tie_on tie_b VBST VBST sg13_hv_pmos w=4u l=0.45u
 XTE4 tie_on tie_b VSS VSS sg13_hv_nmos w=0.5u l=2u
 XT W tie_on VSS VSS sg13_hv_nmos w=20u l=0.6u ng=4
 * 40 um: the drain falling into the inverse pulled the well 0.12 V below
-* ground through 20 um, 66 mV through 40 um, and no less through 80 um
-* (float_s9, tt)
+* ground through 20 um and 66 mV through 40 um, and the lowest level was
+* no better with 80 um (float_s9, tt)
 XTI W INV_H VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
 * S9 opens only at the end of the inverse, with its well on VSS, and the
 * opening gate charge comes from VSS through this pmos. 150 um: 60 mV

@@ -774,7 +774,7 @@ Wells below ground
 
    The fix is a follower from VIN into the well, an nmos with its gate at
    VDD (floor_gate). It sources current whenever the well is below VDD less
-   a threshold, 0.2 to 0.65 V over the corners, and never sinks. With the
+   a threshold, about 0.3 to 0.7 V over the corners, and never sinks. With the
    well at 2 VIN in step-up its gate sits at most 0.37 V above VIN, below
    threshold, so it cannot discharge the stack into VIN (7 nA at ff_hot,
    VIN 0.95 V, VDD 1.32 V, DC). It must be off wherever a tie to ground
