@@ -31,9 +31,9 @@ coupling capacitors. The bootstrap node is refreshed from a static rail
 tie has put it there. Outside those ties the wells of S3, S4 and S6 are
 held above ground by an nmos follower from VIN with its gate at VDD, so the
 charge that an opening gate or a falling drain takes from the well comes
-from VIN and not through a tie to ground. S5 has a static driver between VIN and VNDD, S7 is
-kicked from its own well by a VBST driver, and S8 is an nmos driven from
-VBST. Every auxiliary rail runs from the clock before EN, and none draws
+from VIN and not through a tie to ground. S5 has a static driver between
+VIN and VNDD, S7 is kicked from its own well by a VBST driver, and S8 is an
+nmos driven from VBST. Every auxiliary rail runs from the clock before EN, and none draws
 from VGH or VGL.
 
 ## Results
@@ -42,12 +42,13 @@ The revised gate drive is built and each block works on its own bench.
 The pump deck now starts from an operating point in which the outputs,
 flying capacitors, rails, floating supplies and wells are held at the
 levels of a charge phase, so every latch starts consistent and the pump
-runs cleanly. Run by hand on the schematic, it ran 3.2 us at ss_cold (VGH
-2.16 V, VGL -0.99 V, still moving) and 2 us at tt with VIN 0.95 V (VGH
-2.260 V, VGL -1.279 V, still moving), so VGL misses -1.5 V and the
-auxiliary rails draw more than the outputs deliver. Most other runs stop on
-the bandgap's npn, at a time that moves with every solver setting (design
-notes, "The bandgap's npn and the solver"). VG9 on its new VDD doubler
+runs cleanly. In CI's sign-off run of commit 1d3fe5c the schematic at
+ff_hot, VIN 0.95 V, settled at VGH 2.335 V and VGL -1.583 V. Run by hand at
+tt with VIN 0.95 V and the bandgap replaced by a source (design notes,
+"Wells below ground"), it reached VGH 2.294 V and VGL -1.556 V after 2 us,
+still moving, at about 28 % efficiency against the 40 % required. Most other runs stop on the bandgap's npn, at a
+time that moves with every solver setting (design notes, "The bandgap's npn
+and the solver"). VG9 on its new VDD doubler
 holds -3.177 V at tt and -3.212 V at ss_cold on its bench, with too much
 ripple. Every pump and rise row is therefore open in `signoff/pending`, and
 the design notes keep each run and attempt. The figures below name their run and whether they come from the
@@ -55,7 +56,7 @@ schematic or from the extracted layout.
 
 | Figure | Run | View | Result | Limit or target | Row |
 |---|---|---|---|---|---|
-| VGH, VGL over the last two 0.4 us windows, VIN 0.95 V, 200 / 100 uA | CI's `signoff run signoff/hamcap.toml` of commit 4db53e7, pump at tt / ff_hot | schematic | 2.274, 2.276 V and -1.562, -1.567 V / 2.307, 2.309 V and -1.591, -1.588 V, VGL not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
+| VGH, VGL over the last two 0.4 us windows, VIN 0.95 V, 200 / 100 uA | CI's `signoff run signoff/hamcap.toml` of commit 1d3fe5c, pump at ff_hot (tt, ss_hot and ss_cold stop) | schematic | 2.334, 2.335 V and -1.584, -1.583 V, settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VGH, VGL over the last two 0.4 us windows, 200 / 100 uA | `make run-pump CORNER=ss_cold`, 3.2 us, VG9 rail before its doubler | schematic | 2.171, 2.162 V and -1.007, -0.988 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VGH, VGL over 200 ns windows from 1.2 to 2 us, VIN 0.95 V | tt, scratch run with the npn order and gmin changed (design notes) | schematic | 2.254 to 2.260 V and -1.305 to -1.279 V, not settled | at least 2.25 V, at most -1.5 V | vgh_min, vgl_max, pending |
 | VG9 at the switches' 61 uA, VREF from a source | `signoff sim signoff/hamcap.toml gate_rail`, tt / ss_cold (ss_hot, ff_hot stop) | schematic | -3.177 / -3.212 V, ripple 312 / 129 mV, not settled | -3.20 V within 50 mV | vg9_error, pending |
