@@ -10,6 +10,8 @@
 * opening at ss_cold (float_s3)
 XPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 XPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u ng={ngp}
+* 2 um nmos: the followers turn off as a charge phase or an inverse
+* begins, and no tie closes on the well until the late phase 4 ns later
 XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 

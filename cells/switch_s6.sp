@@ -39,7 +39,8 @@ XF VIN FLOOR W VSS sg13_hv_nmos w={wfl} l=0.45u ng={ngfl}
 * capacitor, 47 mV below ground at 10 um (ss_cold)
 XTD W INVL_H VSS VSS sg13_hv_nmos w=30u l=0.6u ng=6
 * The well goes down to 0 in the inverse, so the VIN tie is a pmos in the
-* switch well with its gate at VBST while off
+* switch well with its gate at VBST while off. Its source junction on VIN
+* is then forward-biased: 0.32 mA from VIN at tt, DC, well at 0.05 V.
 XTV W TIE6_HB VIN W sg13_hv_pmos w=40u l=0.5u ng=8
 
 * The driver's opening output has no tie to drive here. Bare, it rose

@@ -24,9 +24,9 @@ XTI W INV_H VSS VSS sg13_hv_nmos w=40u l=0.6u ng=8
 * S9 opens only at the end of the inverse, with its well on VSS, and the
 * opening gate charge comes from VSS through this pmos. 150 um: 60 mV
 * below ground at the opening against 94 mV at 60 um (tt). A follower from
-* VIN here lifted the well while the refresh from VG9 was still running,
-* put 3.30 V across the driver at ss_cold and stopped the solver at the
-* first refresh at tt and ff_hot.
+* VIN here, on outside the inverse and the late tie, put 3.30 V across the
+* driver at ss_cold and stopped the solver at the first refresh after
+* power-up at tt and ff_hot.
 XTO W open_b VSS W sg13_hv_pmos w=150u l=0.5u ng=15
 
 * 8 um refresh with a narrow cascode, which limits the current of the

@@ -896,12 +896,24 @@ Wells below ground
         - -17 / -17 / -13 / -54
 
    No listed miss moved by a tenth. The whole core is now 942 by 414 um
-   (389935 um2) and the trial 34642 um2, DRC clean and matched in LVS.
+   (389935 um2) and the trial 34642 um2, DRC clean and matched in LVS
+   (``signoff run signoff/core.toml``). The trial's S3 first failed to draw
+   ("the well ties reach into the well"): the 80 um follower did not fit
+   left of the late tie, between the switch's well and the tie's delay
+   chain, so it now stands right of the late tie.
+
+   In CI's sign-off run of commit 1d3fe5c the pump at ff_hot ran its full
+   3.2 us at every supply and settled at VIN 0.95 V (VGH 2.335 V, VGL
+   -1.583 V, wells S3 -17.3, S4 -17.0, S6 +6.5, S9 -61.4 mV). The tt runs
+   stopped on the bandgap's npn at 0.22 us (nominal) and 0.52 us (VIN
+   0.95 V), ss_hot at 1.33 us, the rise runs between 0.13 and 5.42 us,
+   and ss_cold failed its first step at 10 ps, as it did before.
 
    The VIN tie of S6 (XTV) is a pmos in S6's well with its source on VIN,
    so while the well sits near ground in the inverse that source junction
    is forward-biased by VIN. A DC point at tt (40 um, well at 0.05 V, as in
-   the inverse of float_s6) gives 0.32 mA from VIN. It is not mended here.
+   the inverse of float_s6) gives 0.32 mA from VIN. It is not mended here
+   (pending s6_vin_tie_junction).
 
 First cut
 ---------
