@@ -636,6 +636,13 @@ CPU time
    for 1.55 us on gear. A pump run of 3.2 us is therefore about 10 minutes
    of one core at tt and a rise run of 7 us about 22 minutes.
 
+   A whole ``signoff run signoff/hamcap.toml`` of commit 0df7562 took
+   7425 s of CPU (124 core-minutes) in 16.7 minutes on eight cores. Most of
+   it went to the runs that ran furthest before a stop: the three ff_hot
+   pump runs (35 minutes), the five pump mismatch samples (34) and the
+   ss_cold rise run (15). That is over the 100 core-minutes that a 2-core
+   machine can afford (pending cpu_budget).
+
 Crossings
    Run once outside CI, on the schematic: the specification's slow and cold
    corner with the highest supplies (``CORNER=ss_cold VDD=1.05
