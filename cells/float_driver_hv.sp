@@ -3,7 +3,7 @@
 * Driver for a 3.2 V floating supply (S6 and S9). A VBST kick cannot flip
 * a latch across 3.2 V, so the latch sits on W and a node MID an nmos
 * threshold above F, and an inverter from W to F reads it.
-.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=24u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f
+.subckt float_driver_hv W F GATE OPEN_B SET REFRESH RAIL VBST VSS cb=15p wp=24u ngp=6 wn=24u ngn=4 wref=6u ngref=2 wcas=6u ngcas=2 cc=150f lfn=0.6u
 
 * MID, one nmos threshold above F, so that the latch still spans more
 * than a volt after the bootstrap capacitor has given up two closings
@@ -44,7 +44,7 @@ XBN b a F F sg13_hv_nmos w=2u l=0.6u
 * 24 um pmos: the opening gate charge comes through the well tie, and
 * at 30 um the well fell 0.24 V below VSS and F 0.12 V below VG9 (ss_cold)
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
-XFN GATE b F F sg13_hv_nmos w={wn} l=0.6u ng={ngn}
+XFN GATE b F F sg13_hv_nmos w={wn} l={lfn} ng={ngn}
 XISO F W VSS isolbox w=24u l=14u
 
 * opening detector, as in float_driver but from the latch node IN, which

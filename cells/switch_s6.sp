@@ -5,7 +5,7 @@
 * INVL_H. The well is tied to VIN, early in a charge phase that follows
 * an inverse and late in one that follows a step-up, while TIE6_HB is low,
 * and held above ground by a follower from VIN while FLOOR is high.
-.subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB FLOOR REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=15p wfl=200u ngfl=40
+.subckt switch_s6 A2 B1 W GATE UP_H INV_H INVL_H TIE6_HB FLOOR REFRESH VG9 VIN VBST VSS wsw=440u ngsw=44 cb=20p wfl=200u ngfl=40
 
 * transfer phase, VBST level
 XNP1 nor_mid UP_H VBST VBST sg13_hv_pmos w=6u l=0.45u
@@ -47,7 +47,14 @@ XTV W TIE6_HB VIN W sg13_hv_pmos w=40u l=0.5u ng=8
 * 0.11 V above the well on the opening edge, 3.31 V from F (tt), so it
 * keeps a 50 fF load.
 XCOB W open_b cap_cmim w=5.8u l=5.8u
-XD W F GATE open_b trans REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1
+* The follower lifts the well by about 0.55 V (ff, -40 C) while S6 is
+* still closed at the end of the inverse, and the closed gate must follow
+* through the driver's output nmos, on charge that the bootstrap
+* capacitor gives up. 20 pF and a 48 um output nmos of 0.45 um length:
+* with 15 pF and 24 um of 0.6 um the gate fell 83 mV behind F and the
+* bootstrap voltage grew by 41 mV, 3.345 V from gate to well with VG9 at
+* -3.25 V; now 3.277 V (float_s6).
+XD W F GATE open_b trans REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1 wn=48u ngn=8 lfn=0.45u
 
 * 440 um: about 24 ohm in the inverse at ss_cold, terminals at -VIN
 XS A2 GATE B1 W sg13_hv_pmos w={wsw} l=0.5u ng={ngsw}

@@ -1266,3 +1266,49 @@ Core currents with the wrong sign
    -230 uA, because PSP reports a channel current as a magnitude whatever
    the direction. The deck now signs S7's and S9's currents by the voltage
    across them before it subtracts the load current.
+
+S6's gate to well at the fast, cold crossing
+--------------------------------------------
+
+Fault. With the well follower, S6 saw 3.345 V from well to gate at the end
+of the inverse at ff, -40 C, VIN 1.05 V, VDD 1.32 V with the VG9 source at
+-3.25 V (float_s6, bench corner ff_cold in mk/blocks.mk), 3.302 V at ff_hot.
+Cause, read from the waveforms: the follower lifts the well by about
+0.55 V while S6 is still closed. The closed gate follows F through the
+driver's output nmos; it fell 83 mV behind F, and the charge that lifts the
+gate comes off the bootstrap capacitor, whose voltage grew by 41 mV
+(3.242 to 3.283 V).
+
+Attempts, float_s6 at ff_cold with VG9 at -3.25 V unless named; the S6 well
+floor at ss_cold, a listed miss, stood at -23.3 mV:
+
+- S6's floor gate on VIN: 3.293 V, but the ss_cold well fell to -67.5 mV.
+- Slower follower gate (floor gate pmos 2 um, or 1 k and 2 k of rppd in the
+  follower's gate): 3.304 / 3.315 / 3.303 V, ss_cold well -86 / -35 /
+  -52 mV. At ss_cold the opening draws about 3 mA from the well and only the
+  early lift (0.26 V) keeps it above ground.
+- Follower gated by INV_H or by the driver's transfer command: 3.318 /
+  3.285 V, ss_cold well -246 / -338 mV.
+- Follower delayed by two inverters until the refresh has let go: 3.348 V,
+  no gain, since the lag and not the refresh overlap dominates.
+- Output nmos 48 / 72 / 96 um of 0.6 um: 3.307 / 3.290 / 3.280 V, ss_cold
+  well -25.4 / -27.4 / -29.2 mV (more gate charge to refresh).
+- Bootstrap capacitor 20 pF alone: 3.326 V.
+
+Fix: 20 pF bootstrap and a 48 um output nmos of 0.45 um length (same gate
+area as 32 um of 0.6 um). float_s6 at 2.0 us (signoff sim, every corner,
+both VG9 levels, and tt and ff_hot at -40 C): 3.048 to 3.278 V, the worst at
+ff, -40 C, VG9 -3.25 V. S6 well floor +4.6 / -20.8 / +19.9 / +37.5 mV
+(tt / ss_cold / ss_hot / ff_hot), step-up Vgs -2.958 / -2.969 / -2.873 /
+-2.953 V. The bench now runs 2.0 us: at 1.2 us the bootstrap voltage was
+still rising by 65 mV a pattern at ss_hot, and the bigger capacitor settles
+slower, so the 1.2 us step-up figures read up to 0.12 V low. The drawn core
+grew to 1105 by 405 um (the third plate of the bigger capacitor); signoff
+core.toml passed on it.
+
+Found and not mended: at VG9 -3.25 V S6's driver devices reach 3.30 to
+3.32 V and the VG9 refresh shifter 3.31 to 3.35 V (pending
+vg9_low_end_stress).
+
+Not run: the pump with the fix (a tt A/B run with the bandgap replaced by
+a source was started and not read), and CI.

@@ -300,3 +300,9 @@ Review of the revised gate drive
      - breaks the well rule
      - VIN followers for S3, S4 and S6, wider ties for S9
      - well floor rows, driver benches and pump
+   * - 30
+     - The well follower lifted S6's well while S6 was closed: 3.345 V gate
+       to well at ff, -40 C, VG9 -3.25 V.
+     - overstresses the oxide
+     - 20 pF bootstrap, 48 um output nmos of 0.45 um
+     - s6_terminal_stress, s6_terminal_stress_cold

@@ -16,6 +16,9 @@ corner_ff_hot  := ff bcs wcs 85 1.05 1.32
 corner_ss_cold_passive := ss bcs wcs -40 0.95 1.08
 corner_ff_hot_passive  := ff wcs bcs 85 1.05 1.32
 
+# crossings: fast devices at the cold end with the highest supplies
+corner_ff_cold := ff bcs wcs -40 1.05 1.32
+
 BLOCK_CELLS := $(filter-out cells/core.sp cells/hamcap.sp,$(wildcard cells/*.sp))
 
 block-sequencer: seq

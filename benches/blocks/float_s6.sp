@@ -90,68 +90,69 @@ XS6 a2 b1 w6 g6 up_h inv_h invl_h tie6_hb floor_6 ref_g9 vg9c vin vbstc 0 switch
 .control
 set num_threads=1
 option method=trap chgtol=1e-15 trtol=7
-tran 0.1n 1.2u 0 0.5n uic
+tran 0.1n 2.0u 0 0.5n uic
 
-* last pattern from 1000 ns: charge after an inverse, step-up, charge
-* after a step-up, inverse
+* last pattern from 1800 ns: charge after an inverse, step-up, charge
+* after a step-up, inverse. Eight patterns before it: at ss_hot the
+* bootstrap voltage still rose by 65 mV a pattern after four.
 
 * closed Vgs at the end of each transfer, source the higher terminal
 let vgs_up = v(g6)-v(a2)
 let vgs_inv = v(g6)-v(b1)
-meas tran s6_vgs_up_v find vgs_up at=1095n
-meas tran s6_vgs_inv_v find vgs_inv at=1195n
-meas tran s6_gate_up_v find v(g6) at=1095n
-meas tran s6_gate_inv_v find v(g6) at=1195n
+meas tran s6_vgs_up_v find vgs_up at=1895n
+meas tran s6_vgs_inv_v find vgs_inv at=1995n
+meas tran s6_gate_up_v find v(g6) at=1895n
+meas tran s6_gate_inv_v find v(g6) at=1995n
 
 * bootstrap droop over each closing
 let vb6 = v(w6)-v(xs6.f)
-meas tran vb_before_up find vb6 at=1050n
-meas tran vb_min_up min vb6 from=1050n to=1095n
+meas tran vb_before_up find vb6 at=1850n
+meas tran vb_min_up min vb6 from=1850n to=1895n
 let s6_droop_up_v = vb_before_up-vb_min_up
-meas tran vb_before_inv find vb6 at=1150n
-meas tran vb_min_inv min vb6 from=1150n to=1156n
+meas tran vb_before_inv find vb6 at=1950n
+meas tran vb_min_inv min vb6 from=1950n to=1956n
 let s6_droop_inv_v = vb_before_inv-vb_min_inv
-meas tran s6_vb_end_v find vb6 at=1195n
+meas tran s6_vb_end_v find vb6 at=1995n
 
 * well against its tie terminal at the end of each tie
 let wv = v(w6)-v(vin)
-meas tran s6_well_tie_inv_v find v(w6) at=1195n
-meas tran s6_well_tie_chg_v find wv at=1045n
-meas tran s6_well_tie_up_v find wv at=1145n
+meas tran s6_well_tie_inv_v find v(w6) at=1995n
+meas tran s6_well_tie_chg_v find wv at=1845n
+meas tran s6_well_tie_up_v find wv at=1945n
 
 * well below any terminal at any time
 let wa = v(w6)-v(a2)
 let wb = v(w6)-v(b1)
-meas tran wb_a min wa from=1000n to=1200n
-meas tran wb_b min wb from=1000n to=1200n
-meas tran wb_0 min v(w6) from=1000n to=1200n
+meas tran wb_a min wa from=1800n to=2000n
+meas tran wb_b min wb from=1800n to=2000n
+meas tran wb_0 min v(w6) from=1800n to=2000n
 let wb_ab = (wb_a lt wb_b)*wb_a + (wb_a ge wb_b)*wb_b
 let s6_well_below_v = -((wb_ab lt wb_0)*wb_ab + (wb_ab ge wb_0)*wb_0)
 
 * lowest well level over one whole pattern, from just before the
 * opening after an inverse
-meas tran w_lowest min v(w6) from=995n to=1195n
+meas tran w_lowest min v(w6) from=1795n to=1995n
 let s6_well_min_v = w_lowest
 
 * open gate against the well, from 5 ns after each opening
 let gw = abs(v(g6)-v(w6))
-meas tran og_chg1 max gw from=1005n to=1050n
-meas tran og_chg2 max gw from=1105n to=1150n
+meas tran og_chg1 max gw from=1805n to=1850n
+meas tran og_chg2 max gw from=1905n to=1950n
 let s6_open_gate_v = (og_chg1 gt og_chg2)*og_chg1 + (og_chg1 le og_chg2)*og_chg2
 
 * closing and opening times from the cell's phase input at half swing
 * to the gate within 0.1 V of F or of the well
 let half_up = v(up_h)-v(vbst)/2
 let half_inv = v(inv_h)-v(vbst)/2
-meas tran t_up_rise when half_up=0 rise=1 from=1049n
-meas tran t_up_fall when half_up=0 fall=1 from=1096n
-meas tran t_inv_rise when half_inv=0 rise=1 from=1149n
-meas tran t_inv_fall when half_inv=0 fall=1 from=996n
+meas tran t_up_rise when half_up=0 rise=1 from=1849n
+meas tran t_up_fall when half_up=0 fall=1 from=1896n
+meas tran t_inv_rise when half_inv=0 rise=1 from=1949n
+meas tran t_inv_fall when half_inv=0 fall=1 from=1796n
 let gf = v(g6)-v(xs6.f)
-meas tran t_close_up when gf=0.1 fall=1 from=1050n
-meas tran t_close_inv when gf=0.1 fall=1 from=1150n
-meas tran t_open_up when gw=0.1 fall=1 from=1097n
-meas tran t_open_inv when gw=0.1 fall=1 from=997n
+meas tran t_close_up when gf=0.1 fall=1 from=1850n
+meas tran t_close_inv when gf=0.1 fall=1 from=1950n
+meas tran t_open_up when gw=0.1 fall=1 from=1897n
+meas tran t_open_inv when gw=0.1 fall=1 from=1797n
 let s6_close_up_ns = (t_close_up-t_up_rise)*1e9
 let s6_close_inv_ns = (t_close_inv-t_inv_rise)*1e9
 let s6_open_up_ns = (t_open_up-t_up_fall)*1e9
@@ -162,15 +163,21 @@ meas tran s6_idle_gate_v max gw from=300n to=400n
 
 * charge per pattern (two closings) from the cell's own VBST and VG9, and
 * from VG9 into the refresh shifter per pattern
-meas tran q_bst integ i(Vbstc) from=1000n to=1200n
-meas tran q_g9 integ i(Vg9c) from=1000n to=1200n
+meas tran q_bst integ i(Vbstc) from=1800n to=2000n
+meas tran q_g9 integ i(Vg9c) from=1800n to=2000n
 let s6_vbst_closing_pc = -q_bst*0.5e12
 let s6_vg9_closing_pc = q_g9*0.5e12
-meas tran q_g9_shift integ i(Vg9) from=1000n to=1200n
+meas tran q_g9_shift integ i(Vg9) from=1800n to=2000n
 let s6_vg9_shift_pc = q_g9_shift*1e12
 
-* largest voltage between two terminals of every device
 define mx(a, b) (a + b + abs(a - b)) / 2
+
+* largest voltage between two of the switch's own terminals, well
+* included, from the enable on
+let s6_pair = mx(mx(mx(abs(v(a2)-v(g6)), abs(v(a2)-v(b1))), mx(abs(v(a2)-v(w6)), abs(v(g6)-v(b1)))), mx(abs(v(g6)-v(w6)), abs(v(b1)-v(w6))))
+meas tran s6_terminal_max_v max s6_pair from=400n to=2000n
+
+* largest voltage between two terminals of every device
 define pairmax(d, g, s, b) vecmax(mx(mx(mx(abs(d - g), abs(d - s)), mx(abs(d - b), abs(g - s))), mx(abs(g - b), abs(s - b))))
 let stress_s6_v = 0
 let stress_s6_v = mx(stress_s6_v, pairmax(v(xs6.nor_mid), v(up_h), v(vbstc), v(vbstc)))
@@ -246,6 +253,6 @@ let stress_shift_v = mx(stress_shift_v, pairmax(v(ref_g9b), v(xig9.x), v(vg9), v
 print s6_vgs_up_v s6_vgs_inv_v s6_gate_up_v s6_gate_inv_v s6_droop_up_v s6_droop_inv_v s6_vb_end_v
 print s6_well_tie_inv_v s6_well_tie_chg_v s6_well_tie_up_v s6_well_below_v s6_well_min_v s6_open_gate_v s6_idle_gate_v
 print s6_close_up_ns s6_close_inv_ns s6_open_up_ns s6_open_inv_ns
-print s6_vbst_closing_pc s6_vg9_closing_pc s6_vg9_shift_pc stress_s6_v stress_shift_v
+print s6_vbst_closing_pc s6_vg9_closing_pc s6_vg9_shift_pc s6_terminal_max_v stress_s6_v stress_shift_v
 .endc
 .end

@@ -63,20 +63,21 @@ schematic or from the extracted layout.
 | VREF | `make block-bandgap`, tt / ss_cold / ss_hot / ff_hot | schematic | 1.0394 / 1.0435 / 1.0444 / 1.0338 V | settled | |
 | S3 closed Vgs short of VB after step-up | `make block-float_s3`, tt / ss_cold / ss_hot / ff_hot | schematic | 11.7 / 5.3 / 31.8 / 19.0 mV | -50 to 100 mV | s3_vgs_short, met |
 | S3 well against VSS after the late tie | same | schematic | -1.0 / -0.5 / -2.7 / -1.6 mV | within 50 mV | s3_well_tie, met |
-| Lowest well level of S3 (and S4), S6, S9 over a settled pattern | `make block-float_s3`, `block-float_s6`, `block-float_s9`, tt / ss_cold / ss_hot / ff_hot | schematic | S3 -15.3 / -13.5 / -15.4 / -16.7 mV, S6 +2.4 / -23.3 / +16.9 / +35.0 mV, S9 -65.7 / -54.8 / -51.6 / -74.1 mV | at least 0 V, 1 mV allowed | s3_well_floor, s6_well_floor, s9_well_floor, pending |
+| Lowest well level of S3 (and S4), S6, S9 over a settled pattern | `make block-float_s3`, `block-float_s6`, `block-float_s9`, tt / ss_cold / ss_hot / ff_hot | schematic | S3 -15.3 / -13.5 / -15.4 / -16.7 mV, S6 +4.6 / -20.8 / +19.9 / +37.5 mV, S9 -65.7 / -54.8 / -51.6 / -74.1 mV | at least 0 V, 1 mV allowed | s3_well_floor, s6_well_floor, s9_well_floor, pending |
 | Lowest well level of S3, S4, S6, S9 in the pump, 1.2 to 2 us, VIN 0.95 V, full load | tt, scratch run with the bandgap replaced by a 1.040 V source (design notes) | schematic | -16.8, -16.5, -12.6, -54.3 mV | at least 0 V, 1 mV allowed | pump_s3_well_floor to pump_s9_well_floor, pending |
 | S1 closed Vgs after step-up | `make block-float_s1`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.189 / -2.006 / -1.979 / -2.361 V | VIN + VDD | |
 | S9 gate at the end of the inverse | `make block-float_s9`, every corner | schematic | -3.181 to -3.196 V | -3.10 to -3.30 V | s9_gate_inverse, met |
-| S6 closed Vgs in step-up | `make block-float_s6`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.933 / -2.944 / -2.819 / -2.911 V | -3.1 V aimed at | pending s6_step_up_drive |
-| S6, S9 closing delay | `make block-float_s6`, `block-float_s9`, every corner | schematic | 1.35 to 2.16 ns, 1.12 to 1.49 ns | | |
+| S6 closed Vgs in step-up | `make block-float_s6`, tt / ss_cold / ss_hot / ff_hot | schematic | -2.958 / -2.969 / -2.873 / -2.953 V | -3.1 V aimed at | pending s6_step_up_drive |
+| S6, S9 closing delay | `make block-float_s6`, `block-float_s9`, every corner | schematic | 1.22 to 1.84 ns, 1.12 to 1.49 ns | | |
+| Largest voltage between two terminals of S6, well included, VG9 source at -3.20 and -3.25 V | `signoff sim signoff/hamcap.toml float_s6`, every corner, and tt and ff_hot at -40 C | schematic | 3.048 to 3.231 V; 3.198 to 3.278 V at -40 C | at most 3.3 V | s6_terminal_stress, s6_terminal_stress_cold, met |
 | Largest terminal pair, S6 and S9 drivers and their VG9 shifters | same | schematic | 3.291 V (S9, tt) | at most 3.3 V | |
 | S1 on-resistance through the whole drawn core, tt / ss_cold / ss_hot / ff_hot | `signoff run signoff/core.toml` | extracted | 22.5 / 25.1 / 32.5 / 20.4 ohm | at most 50 ohm | s1_ron, met |
 | S8 / S7 / S5 / S2 / S3 on-resistance through the drawn trial, worst corner | `signoff run signoff/core.toml` | extracted | 37.3 / 31.1 / 32.4 / 26.9 / 28.9 ohm (ss_hot) | at most 50 ohm | s8_ron, s7_ron, s5_ron, s2_ron, s3_ron, met |
 | Non-overlap gap at the phase generator | `make block-phase_gen`, corners and crossings | schematic | 2.90 to 5.37 ns | 2 to 6 ns | |
 | Sequencer | `make test` (Icarus, RTL and gates) | logic | 0 failures | 0 | sequencer_bench, sequencer_reset, met |
 
-The whole core of cells/core.sp is drawn (doc/core.png), 942 by 414 um
-(389935 um2), DRC clean and matched in LVS. That is about five times the
+The whole core of cells/core.sp is drawn (doc/core.png), 1105 by 405 um
+(446912 um2), DRC clean and matched in LVS. That is between five and six times the
 plan's 0.08 mm2, because its capacitor rows are two-thirds empty and every
 band has its own wiring channel (pending core_area). The pump and rise rows
 still run on the schematic. With the extracted core in its place the pump
