@@ -44,6 +44,8 @@ XBN b a F F sg13_hv_nmos w=2u l=0.6u
 * 24 um pmos: the opening gate charge comes through the well tie, and
 * at 30 um the well fell 0.24 V below VSS and F 0.12 V below VG9 (ss_cold)
 XFP GATE b W W sg13_hv_pmos w={wp} l=0.5u ng={ngp}
+* The output nmos holds a closed gate to F while the well moves; S6 sets
+* it to 48 um of 0.45 um, since its well is lifted while closed (switch_s6)
 XFN GATE b F F sg13_hv_nmos w={wn} l={lfn} ng={ngn}
 XISO F W VSS isolbox w=24u l=14u
 

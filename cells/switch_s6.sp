@@ -53,7 +53,7 @@ XCOB W open_b cap_cmim w=5.8u l=5.8u
 * capacitor gives up. 20 pF and a 48 um output nmos of 0.45 um length:
 * with 15 pF and 24 um of 0.6 um the gate fell 83 mV behind F and the
 * bootstrap voltage grew by 41 mV, 3.345 V from gate to well with VG9 at
-* -3.25 V; now 3.277 V (float_s6).
+* -3.25 V; now 3.278 V (float_s6, ff, -40 C).
 XD W F GATE open_b trans REFRESH VG9 VBST VSS float_driver_hv cb={cb} wref=8u ngref=2 wcas=3u ngcas=1 wn=48u ngn=8 lfn=0.45u
 
 * 440 um: about 24 ohm in the inverse at ss_cold, terminals at -VIN

@@ -1310,5 +1310,13 @@ Found and not mended: at VG9 -3.25 V S6's driver devices reach 3.30 to
 3.32 V and the VG9 refresh shifter 3.31 to 3.35 V (pending
 vg9_low_end_stress).
 
-Not run: the pump with the fix (a tt A/B run with the bandgap replaced by
-a source was started and not read), and CI.
+Pump: tt, VIN 0.95 V, full load, bandgap replaced by a 1.040 V source
+through 1 k (scratch). With the 1 ns largest step the run before the fix
+reached 2.0 us and the one after it stopped at 0.32 us on the VNDD rail's
+isolated-well diode; with 0.9 ns both stopped at 0.724 us on that diode,
+and with 1.1 ns the one after the fix at 0.17 us. So the fix's effect on
+the listed misses is not shown.
+
+CI: .ci/run of commit a070938 on a clean clone passed in 35 minutes, with
+14389 s of CPU (pending cpu_budget); float_s6's 16 runs of 2.0 us take
+about 1720 s of it.
